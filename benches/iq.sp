@@ -1,0 +1,37 @@
+quiescent current of the buffer at mid-supply, from an idle transient
+.include ../circuits/ocarail.spice
+.include fixture.spice
+
+vdd avdd 0 {vdd}
+vdv dvdd 0 {dvdd}
+vmid mid 0 {vdd/2}
+xref avdd refout reference
+vref refout ibias 0
+xload out mid load
+
+* code 32
+vt5 trim5 0 {dvdd}
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+vin in 0 {vdd/2}
+rin in inp 50
+
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+
+.control
+set num_threads=1
+save i(vdd) i(vdv) i(vref)
+tran 10n 10u
+meas tran avdd_current avg i(vdd) from=8u to=10u
+meas tran dvdd_current avg i(vdv) from=8u to=10u
+meas tran reference_current avg i(vref) from=8u to=10u
+let iq_ma = -(avdd_current + dvdd_current) * 1000
+let iref_ua = reference_current * 1e6
+echo "iq_ma = $&iq_ma"
+echo "iref_ua = $&iref_ua"
+.endc
+.end

@@ -1,0 +1,34 @@
+offset change of the unity-gain buffer over the input common mode
+.include ../circuits/ocarail.spice
+.include fixture.spice
+
+vdd avdd 0 {vdd}
+vdv dvdd 0 {dvdd}
+vmid mid 0 {vdd/2}
+xref avdd ibias reference
+xload out mid load
+
+* code 32
+vt5 trim5 0 {dvdd}
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+vin in 0 {vdd/2}
+rin in inp 50
+
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+
+.control
+set num_threads=1
+let vstop = @vdd[dc] - 0.15
+dc vin 0.15 $&vstop 0.01
+let offset = v(out) - v(inp)
+meas dc offset_max max offset
+meas dc offset_min min offset
+let change_mv = (offset_max - offset_min) * 1000
+echo "change_mv = $&change_mv"
+.endc
+.end

@@ -1,0 +1,41 @@
+settling of a 0.3 V to 2.7 V step and back, unity gain
+.include ../circuits/ocarail.spice
+.include fixture.spice
+
+vdd avdd 0 {vdd}
+vdv dvdd 0 {dvdd}
+vmid mid 0 {vdd/2}
+xref avdd ibias reference
+xload out mid load
+
+* code 32
+vt5 trim5 0 {dvdd}
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+vin in 0 pwl(0 0.3 0.5u 0.3 0.501u 2.7 3u 2.7 3.001u 0.3 5.5u 0.3)
+rin in inp 50
+
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+
+.control
+set num_threads=1
+save v(out)
+tran 0.2n 5.5u
+
+* final values at the end of each plateau
+meas tran final_high avg v(out) from=2.9u to=3.0u
+meas tran final_low avg v(out) from=5.4u to=5.5u
+let error_high = abs(v(out) - final_high)
+let error_low = abs(v(out) - final_low)
+meas tran last_high when error_high=1m fall=last from=0.5u to=3.0u
+meas tran last_low when error_low=1m fall=last from=3.0u to=5.5u
+let settle_rise = (last_high - 0.5005u) * 1e9
+let settle_fall = (last_low - 3.0005u) * 1e9
+echo "settle_ns = $&settle_rise"
+echo "settle_ns = $&settle_fall"
+.endc
+.end

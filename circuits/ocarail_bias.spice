@@ -1,0 +1,33 @@
+.subckt ocarail_bias avdd avss nbias ncasc pbias pcasc vswitch
+
+* reference diode, low-voltage cascode, on the ibias pin
+xmnrc nbias ncasc nrefd avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=11.16 ps=11.16   $ cascode, keeps the diode's vds near the tail's
+xmnref nrefd nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8 pd=11.16 ps=11.16   $ 1 uA/um, the density of the input tail
+
+* pmos diode, low-voltage cascode
+* the sink has no cascode, so that pbias never waits for ncasc, which waits for pbias
+xmnp pbias nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8 pd=11.16 ps=11.16     $ 10 uA copy of the reference
+xmppc pbias pcasc pd2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=9.28 as=9.28 pd=17.16 ps=17.16   $ cascode, density of the summing cascodes
+xmpref pd2 pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16   $ 1/15 of a summing top source
+
+* ncasc: bottom nodes near 0.5 V
+xmpnc ncasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16  $ 10 uA
+xmnnc ncasc ncasc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=2.16 ps=2.16     $ narrow diode, vgs of a cascode plus the mirror's headroom
+
+* pcasc: top nodes near avdd - 0.75 V
+xmnpcs pcasc nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8 pd=11.16 ps=11.16  $ 10 uA
+xmppcd pcasc pcasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.58 as=0.58 pd=2.16 ps=2.16    $ narrow diode, vsg of a cascode plus the source's headroom
+
+* vswitch: handover of the input pairs
+xmpvs vswitch pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16 $ 10 uA
+xmnvs vswitch vswitch avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=2 ad=0.986 as=0.986 pd=2.86 ps=2.86 $ tracks the nmos threshold, about 0.3 V above a switch vgs
+
+* wire load estimate
+cw1 nrefd avss 2f
+cw3 pd2 avss 2f
+cw4 ncasc avss 20f
+cw5 pcasc avss 20f
+cw6 vswitch avss 10f
+cw7 pbias avss 20f
+cw8 nbias avss 20f
+.ends

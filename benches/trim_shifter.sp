@@ -23,7 +23,7 @@ vdvdd dvdd 0 pwl(0 0 {tdvdd} 0 {tdvdd + 3u} {dvdd})
 * core stand-in
 * The tail current follows avdd so that nothing is forced into the block while avdd is down.
 btail avdd nbias i = 120u * max(v(avdd), 0) / {vdd}
-xtail nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=10 ad=29 as=29 pd=103 ps=103
+xtail nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=2 nf=12 ad=34.8 as=40.6 pd=6.96 ps=28.12
 vup trim_up 0 2.3
 vdn trim_dn 0 2.3
 

@@ -18,20 +18,20 @@ trim_dn   output     0.9 V to avdd           sink, 2^k units for each low bit
 trim5..0  input      0 or dvdd               static code, offset binary, trim5 is the MSB
 ========  =========  ======================  ==========================================
 
-The block loads nbias with one gate of w=10 l=2 (20 um2, a tenth of the tail's gate area) and draws about 15 uA from avdd for its reference branches, on top of the 9 uA that it sinks from the folding nodes.
+The block loads nbias with one gate of w=10 l=2 (20 um2, a twelfth of the tail's gate area) and draws about 15 uA from avdd for its reference branches, on top of the 15 uA that it sinks from the folding nodes.
 
 Structure
 ---------
 
-A unit source is one nfet_g5v0d10v5 of w=1 l=12. Its 12 um2 of gate give a current sigma of about 2.5 % at a gm/ID near 9, close to that of the tail. A unit at the tail's own current density would need a width below the kit's minimum, so the units run from a gate line of their own (ngate).
+A unit source is one nfet_g5v0d10v5 of w=1 l=12. Its 12 um2 of gate give a current sigma of about 2 % to 3 % at a gm/ID near 8. A unit at the tail's own current density would need a width below the kit's minimum, so the units run from a gate line of their own (ngate).
 
 The reference chain has three steps:
 
-1. A device of exactly one tail finger (w=10 l=2) on nbias draws a tenth of the tail current, 12 uA at typical. A narrower device does not track the tail, because the kit scales the corner shift of the threshold with the inverse of the width.
-2. A PMOS mirror of four diode devices and one output device (w=4 l=4 each) divides this by four, to 3 uA.
-3. The 3 uA runs into 21 units wired as a diode, which sets ngate so that every unit carries 1/21 of it.
+1. A device of exactly one tail finger (w=10 l=2) on nbias draws a twelfth of the tail current, 10 uA at typical. A narrower device does not track the tail, because the kit scales the corner shift of the threshold with the inverse of the width.
+2. A PMOS mirror of two diode devices and one output device (w=4 l=4 each) halves this, to 5 uA.
+3. The 5 uA runs into 21 units wired as a diode, which sets ngate so that every unit carries 1/21 of it.
 
-The 63 switched units therefore carry nominally 3/40 of the tail current, 9 uA at 120 uA. Drain voltages that differ between the steps add about 3 % at typical, so the measured total is 9.26 uA.
+The 63 switched units therefore carry nominally 1/8 of the tail current, 15 uA at 120 uA, which gives the amplifier a reach of about 24 mV each way at tt. Drain voltages that differ between the steps add about 2 % at typical, so the measured total is 15.35 uA.
 
 The units of bit k are 2^k separate instances, built as a binary tree of subcircuits, so every unit draws its own mismatch. Each bit's group drives a pair of NMOS switches (w=1 l=0.5). The on switch has its gate at avdd and acts as a cascode, which holds the group's drain above 1.6 V at every corner. The off switch has its gate at 0 V, at least 1.6 V below its source.
 
@@ -40,17 +40,17 @@ Each bit has its own level shifter. An inverter on dvdd makes the complement of 
 Static current
 --------------
 
-The figures below are from benches/trim_dac.sp on circuits/ocarail_trim.spice (schematic), without mismatch. The bench makes nbias with a diode of the tail's size fed by an ideal 120 uA, and holds trim_up and trim_dn at 2.3 V. The LSB is the step of the differential current trim_up minus trim_dn, which is two units.
+The figures below are from benches/trim_dac.sp on circuits/ocarail_trim.spice (schematic), without mismatch. The bench makes nbias with a diode of the tail's size (w=120 l=2) fed by an ideal 120 uA, and holds trim_up and trim_dn at 2.3 V. The LSB is the step of the differential current trim_up minus trim_dn, which is two units.
 
 At tt, 3.3 V, 25 C:
 
 ======  ================  ================
 Code    trim_up (uA)      trim_dn (uA)
 ======  ================  ================
-0       0.000014          9.2565
-31      4.5558            4.7007
-32      4.7007            4.5558
-63      9.2565            0.000014
+0       0.000014          15.348
+31      7.554             7.794
+32      7.794             7.554
+63      15.348            0.000014
 ======  ================  ================
 
 Over the corners:
@@ -59,14 +59,14 @@ Over the corners:
 Corner     Total (uA)  Unit (uA)  LSB (uA)  DNL at 32    Unit Vds over  dvdd (nA)   avdd bias
                                             (LSB)        Vdsat (V)                  (uA)
 =========  ==========  =========  ========  ===========  =============  ==========  ===========
-tt         9.257       0.1469     0.2939    -0.013       1.80           0.017       15.2
-slow_cold  9.072       0.1440     0.2880    -0.013       1.48           0.010       15.0
-slow_hot   9.146       0.1452     0.2903    -0.017       1.49           0.048       15.0
-fast_cold  9.396       0.1491     0.2983    -0.008       2.08           0.012       15.3
-fast_hot   9.413       0.1494     0.2988    -0.008       2.03           0.41        15.3
+tt         15.35       0.2436     0.4872    -0.015       1.71           0.017       15.2
+slow_cold  15.04       0.2387     0.4775    -0.016       1.41           0.010       15.0
+slow_hot   15.15       0.2405     0.4810    -0.020       1.39           0.048       15.0
+fast_cold  15.59       0.2475     0.4949    -0.010       2.01           0.012       15.3
+fast_hot   15.61       0.2477     0.4955    -0.010       1.94           0.41        15.3
 =========  ==========  =========  ========  ===========  =============  ==========  ===========
 
-With the tail held at 120 uA, the total moves by 3.8 % from slow_cold to fast_hot. The bench also steps avdd from 3.0 V to 3.6 V at each corner, which raises the total by 1.4 % to 1.6 % (9.187 uA to 9.320 uA at tt), so the rest comes from process and temperature. The systematic DNL is largest at the MSB carry and stays below 0.02 LSB. The dvdd current is leakage and is taken from a transient after power-up, at the end of which the current into trim_up matches code 42 at every corner. The current into the off side (14 pA at 25 C, 15 pA at 85 C) is set by the simulator's gmin on the switch junctions, so the real leakage of the off switches is below what the bench resolves, and well under 0.001 LSB.
+With the tail held at 120 uA, the total moves by 3.8 % from slow_cold to fast_hot. The bench also steps avdd from 3.0 V to 3.6 V at each corner, which raises the total by 1.4 % to 1.6 % (15.23 uA to 15.45 uA at tt), so the rest comes from process and temperature. The systematic DNL is largest at the MSB carry and stays below 0.02 LSB. The dvdd current is leakage and is taken from a transient after power-up. The current into the off side (14 pA at 25 C, 15 pA at 85 C) is set by the simulator's gmin on the switch junctions, so the real leakage of the off switches is below what the bench resolves, and well under 0.001 LSB.
 
 Mismatch
 --------
@@ -76,13 +76,11 @@ benches/trim_dac.sp at tt with mismatch seeds 1 to 24, on circuits/ocarail_trim.
 ==============================  ===============================
 Figure                          Seeds 1 to 24
 ==============================  ===============================
-DNL at the 31 to 32 carry       rms 0.20 LSB, -0.43 to +0.32 LSB
-Worst DNL at any code           0.43 LSB
-Worst INL                       0.23 LSB
-Total current                   mean 9.19 uA, sigma 1.9 %
+DNL at the 31 to 32 carry       rms 0.16 LSB, -0.38 to +0.36 LSB
+Worst DNL at any code           0.38 LSB
+Worst INL                       0.19 LSB
+Total current                   mean 15.30 uA, sigma 2.9 %
 ==============================  ===============================
-
-The rms of the carry DNL corresponds to a unit sigma of 2.6 %.
 
 Injection node voltages
 -----------------------
@@ -93,14 +91,14 @@ The same bench sweeps trim_up at code 63. Below the on switch's source voltage t
 Corner     Within 0.1 % above     Within 1 % above       Change from 2.3 V
            (V)                    (V)                    to 1.9 V (%)
 =========  =====================  =====================  ========================
-tt         1.86                   0.77                   -0.08
-slow_cold  1.54                   0.67                   -0.01
-slow_hot   1.62                   0.68                   -0.02
-fast_cold  2.08                   0.90                   -0.20
-fast_hot   2.07                   0.84                   -0.18
+tt         1.83                   0.76                   -0.07
+slow_cold  1.52                   0.66                   -0.01
+slow_hot   1.60                   0.70                   -0.02
+fast_cold  2.05                   0.85                   -0.18
+fast_hot   2.04                   0.83                   -0.17
 =========  =====================  =====================  ========================
 
-The block therefore needs at least 0.9 V on trim_up and trim_dn, and the folding nodes, between 1.9 V and avdd - 0.6 V, are well inside this. Both nodes sit at nearly the same voltage in the amplifier, so the change with node voltage scales the reach and does not shift the code's mid point.
+The block therefore needs at least 0.85 V on trim_up and trim_dn, and the folding nodes, between 1.9 V and avdd - 0.6 V, are well inside this. Both nodes sit at nearly the same voltage in the amplifier, so the change with node voltage scales the reach and does not shift the code's mid point.
 
 Level shifter crossing
 ----------------------

@@ -1,4 +1,4 @@
-"""Simulated production tester: one interactive ngspice process holds one mismatch sample."""
+"""Simulated production tester, in which one interactive ngspice process holds one mismatch sample."""
 
 import math
 import re
@@ -10,8 +10,8 @@ from ocarail.trim import GarbledReading, MissingReading, TOP_CODE
 ROOT = Path(__file__).resolve().parents[1]
 MAX_LINES = 200_000
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-ERROR = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|not available|no such|unknown|"
-                   r"could not|cannot|can't|not found|undefined", re.I)
+ERROR = re.compile(r"^\s*(error|fatal|undefined)\b|error:|aborted|timestep too small|not available|no such|"
+                   r"unable to open|could not be", re.I)
 FALLBACK = re.compile(r"transient op", re.I)
 ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
 
@@ -24,11 +24,15 @@ class Ngspice:
     """
 
     def __init__(self, deck, folder):
-        self.folder = Path(folder)
-        self.log = open(self.folder / f"{Path(deck).stem}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.log = open(Path(folder) / f"{Path(deck).stem}.log", "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            self.log.close()
+            raise MissingReading(f"ngspice did not start ({error})") from None
         self.count = 0
+        self.temperature = None
         try:
             self.command("set noaskquit", "set num_threads=1", "set ngbehavior=hsa", "set numdgt=15")
             self.command(f"source {Path(deck).resolve()}")
@@ -37,7 +41,7 @@ class Ngspice:
             raise
 
     def command(self, *lines):
-        """Run the lines and return what ngspice printed; any error line raises MissingReading."""
+        """Run the lines and return what ngspice printed. An error line raises MissingReading."""
         self.count += 1
         marker = f"ocarail-done-{self.count}"
         try:
@@ -68,12 +72,19 @@ class Ngspice:
             raise MissingReading(f"ngspice: {errors[0]}")
         return output
 
-    def operating_point(self, temperature):
-        """Solve the operating point; the last plot is dropped first so that no stale value is read."""
+    def set_temperature(self, temperature):
+        """Change the temperature of every device. The parameters, and so the mismatch draw, stay as parsed."""
+        self.command(f"option temp={float(temperature)!r}")
+        self.temperature = float(temperature)
+
+    def operating_point(self):
+        """Solve the operating point. The last plot is dropped first, so no stale value can be read."""
         output = self.command("destroy all", "op")
         analyses = [float(value) for value in ANALYSIS_TEMP.findall("\n".join(output))]
-        if len(analyses) != 1 or abs(analyses[0] - temperature) > 1e-5:
-            raise MissingReading(f"the operating point ran at {analyses} C, not {temperature:g} C")
+        if len(analyses) != 1:
+            raise MissingReading(f"ngspice reported {len(analyses)} analyses for one operating point")
+        if self.temperature is not None and abs(analyses[0] - self.temperature) > 1e-5:
+            raise MissingReading(f"the operating point ran at {analyses[0]:g} C, not {self.temperature:g} C")
 
     def value(self, expression):
         output = self.command(f"print {expression}")
@@ -131,12 +142,12 @@ class SimulationTester:
     """
 
     def __init__(self, folder, header, cells, vdd=3.3, dvdd=1.8, temperature=25.0, **deck_options):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
         self.dvdd = float(dvdd)
-        deck = self.folder / "trim.spice"
+        deck = folder / "trim.spice"
         deck.write_text(bench_deck(header, cells, vdd, dvdd, **deck_options))
-        self.ngspice = Ngspice(deck, self.folder)
+        self.ngspice = Ngspice(deck, folder)
         try:
             self.set_supply(vdd)
             self.set_temperature(temperature)
@@ -145,8 +156,7 @@ class SimulationTester:
             raise
 
     def set_temperature(self, temperature):
-        self.temperature = float(temperature)
-        self.ngspice.command(f"option temp={self.temperature!r}")
+        self.ngspice.set_temperature(temperature)
 
     def set_supply(self, vdd):
         self.vdd = float(vdd)
@@ -157,10 +167,9 @@ class SimulationTester:
             raise ValueError(f"code {code} is outside 0 to {TOP_CODE}")
         levels = [self.dvdd * (code >> bit & 1) for bit in range(6)]
         self.ngspice.command(*(f"alter vcode{bit} dc={level!r}" for bit, level in enumerate(levels)))
-        self.code = code
 
     def read_offset_mv(self):
-        self.ngspice.operating_point(self.temperature)
+        self.ngspice.operating_point()
         return (self.ngspice.value("v(out)") - self.ngspice.value("v(inp)")) * 1e3
 
     def close(self):

@@ -1,4 +1,4 @@
-"""Production offset trim of ocarail: a successive-approximation search on the 6-bit code."""
+"""Production offset trim of ocarail by a successive-approximation search on its 6-bit code."""
 
 import math
 import numbers
@@ -58,7 +58,11 @@ def trim(tester: Tester) -> TrimRecord:
     def offset_at(code):
         if code not in offsets:
             tester.apply(code)
-            offsets[code] = checked_offset(tester.read_offset_mv(), code)
+            try:
+                reading = tester.read_offset_mv()
+            except ReadingError as error:
+                raise ReadingError(f"the reading at code {code} failed ({error})") from error
+            offsets[code] = checked_offset(reading, code)
             record.readings.append((code, offsets[code]))
         return offsets[code]
 
@@ -82,7 +86,7 @@ def trim(tester: Tester) -> TrimRecord:
 
         tester.apply(kept)
     except ReadingError as error:
-        record.reason = f"reading failed: {error}"
+        record.reason = str(error)
         record.reading_failed = True
         return record
 

@@ -34,19 +34,20 @@ def main():
         if record.reading_failed:
             sys.exit(f"trim bench: the search stopped, {record.reason}")
 
-        trimmed = []
+        trimmed = {}
         try:
             tester.set_temperature(temperature)
             for vdd in SUPPLIES:
                 tester.set_supply(vdd)
-                trimmed.append(abs(tester.read_offset_mv()))
+                trimmed[vdd] = tester.read_offset_mv()
         except ReadingError as error:
             sys.exit(f"trim bench: code {record.code} at {temperature:g} C and {tester.vdd:g} V gave no reading, {error}")
 
     print(f"trim {'passed' if record.passed else 'failed'}: {record.reason}")
     print(f"offset_untrimmed_mv = {abs(record.untrimmed_mv):.4f}")
     print(f"residual_mv = {abs(record.residual_mv):.4f}")
-    print(f"offset_trimmed_mv = {max(trimmed):.4f}")
+    print(f"offset_trimmed_mv = {max(abs(offset) for offset in trimmed.values()):.4f}")
+    print(f"supply_shift_mv = {max(abs(offset - trimmed[TRIM_VDD]) for offset in trimmed.values()):.4f}")
     print(f"trim_code = {record.code}")
 
 

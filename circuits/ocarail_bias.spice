@@ -8,15 +8,15 @@ xmnref nrefd nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8
 * the sink has no cascode, so that pbias never waits for ncasc, which waits for pbias
 xmnp pbias nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8 pd=11.16 ps=11.16     $ 10 uA copy of the reference
 xmppc pbias pcasc pd2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=9.28 as=9.28 pd=17.16 ps=17.16   $ cascode, density of the summing cascodes
-xmpref pd2 pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16   $ 1/15 of a summing top source
+xmpref pd2 pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16   $ 1/16 of a summing top source
 
 * ncasc: bottom nodes near 0.5 V
-xmpnc ncasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16  $ 10 uA
+xmpnc ncasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16  $ 10 uA, the pbias reference copied
 xmnnc ncasc ncasc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=2.16 ps=2.16     $ narrow diode, vgs of a cascode plus the mirror's headroom
 
-* pcasc: top nodes near avdd - 0.75 V
+* pcasc: top nodes near avdd - 0.5 V
 xmnpcs pcasc nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8 pd=11.16 ps=11.16  $ 10 uA
-xmppcd pcasc pcasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.58 as=0.58 pd=2.16 ps=2.16    $ narrow diode, vsg of a cascode plus the source's headroom
+xmppcd pcasc pcasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.928 as=0.928 pd=2.76 ps=2.76  $ narrow diode, vsg of a cascode plus the source's headroom
 
 * vswitch: handover of the input pairs
 xmpvs vswitch pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16 $ 10 uA

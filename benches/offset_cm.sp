@@ -8,13 +8,7 @@ vmid mid 0 {vdd/2}
 xref avdd ibias reference
 xload out mid load
 
-* code 32
-vt5 trim5 0 {dvdd}
-vt4 trim4 0 0
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
 
 vin in 0 {vdd/2}
 rin in inp 50

@@ -205,9 +205,12 @@ def test_bench_prints_its_figures(tmp_path):
     assert done.returncode == 0, done.stderr
 
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert set(figures) == {"offset_untrimmed_mv", "residual_mv", "offset_trimmed_mv", "trim_code"}
+    assert set(figures) == {"offset_untrimmed_mv", "residual_mv", "offset_trimmed_mv", "supply_shift_mv", "trim_code"}
     assert 0 <= int(figures["trim_code"]) <= 63
     assert all(float(value) >= 0 for value in figures.values())
+
+    # two offsets no larger than the worst one differ by at most twice it
+    assert float(figures["supply_shift_mv"]) <= 2 * float(figures["offset_trimmed_mv"])
     assert "Doing analysis at TEMP = 85.000000" in (tmp_path / "run/trim.log").read_text()
 
 

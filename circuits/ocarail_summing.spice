@@ -2,23 +2,23 @@
 
 * top sources, long and in strong inversion so that their mismatch refers to little input offset
 xmpt_l top_l pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=256 l=6 nf=8 ad=74.24 as=92.8 pd=4.64 ps=69.8   $ 160 uA: whole tail, dac and branch minimum
-xmpt_r top_r pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=256 l=6 nf=8 ad=74.24 as=92.8 pd=4.64 ps=69.8
+xmpt_r top_r pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=256 l=6 nf=8 ad=74.24 as=92.8 pd=4.64 ps=69.8   $ matches xmpt_l
 
 * folding cascodes
 xmpc_l fa pcasc top_l avdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=52.2 pd=9.28 ps=30.44   $ up to 160 uA at 0.2 V of vdsat
-xmpc_r gp pcasc top_r avdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=52.2 pd=9.28 ps=30.44
+xmpc_r gp pcasc top_r avdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=52.2 pd=9.28 ps=30.44   $ matches xmpc_l
 
 * floating source, copy of the class-ab pair
-xmnf_l fa vabn fb avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=1.16 ps=22.32
-xmpf_l fb vabp fa fa sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=6 ad=17.4 as=23.2 pd=3.48 ps=24.64
+xmnf_l fa vabn fb avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=1.16 ps=22.32   $ same size and gate as xmnab, so fa and fb sit at the voltages of gp and gn
+xmpf_l fb vabp fa fa sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=6 ad=17.4 as=23.2 pd=3.48 ps=24.64   $ same size and gate as xmpab, own well
 
 * bottom cascodes
 xmnc_l fb ncasc bot_l avss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=12 ad=34.8 as=40.6 pd=6.96 ps=28.12  $ up to 280 uA while slewing
-xmnc_r gn ncasc bot_r avss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=12 ad=34.8 as=40.6 pd=6.96 ps=28.12
+xmnc_r gn ncasc bot_r avss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=12 ad=34.8 as=40.6 pd=6.96 ps=28.12   $ matches xmnc_l
 
 * bottom mirror, low-voltage cascode
 xmnb_l bot_l fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=23.2 as=29 pd=4.64 ps=25.8   $ 160 um2, about 0.2 V of vdsat at 215 uA, mirror pole near 150 MHz
-xmnb_r bot_r fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=23.2 as=29 pd=4.64 ps=25.8
+xmnb_r bot_r fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=23.2 as=29 pd=4.64 ps=25.8   $ matches xmnb_l
 
 * wire load estimate
 cw1 top_l avss 30f

@@ -20,12 +20,12 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR2
      - At fast_cold with both pairs on, the unity-gain bandwidth reaches 65 to 82 MHz while p2, with the output gates' capacitance counted, is 80 to 94 MHz, so the margin falls to about 50 degrees.
      - blocking
-     - The current switch hands the tail from one pair to the other, so the total tail current is constant. The output quiescent current is set near 800 uA at tt, and the nulling resistor places its zero near p2. The highest bandwidth on the schematic is 57 MHz (fast_cold).
+     - The current switch hands the tail from one pair to the other, so the total tail current is constant. The output quiescent current is about 700 uA at tt, and both nulling resistors (about 1.5 kOhm) place their zero near p2. On the schematic the highest bandwidth is 62.9 MHz (fast_cold) and the lowest phase margin 62.3 degrees (fast_hot).
      - loop bench at fast_cold and fast_hot over the whole common-mode grid (pm row). The `make size` pre-screen is not built yet.
    * - DR3
      - At slow_hot with the common mode at a rail and cap high, 0.3 mS into 2.5 pF gives 18 to 21 MHz.
      - serious
-     - The pairs run at about 0.55 mS each at slow_hot, with about 2.7 pF of Miller capacitance in total. A first cut with 3.6 pF missed (doc/failures/core_ugb_slow_hot.rst).
+     - The pairs run at about 0.55 mS each at slow_hot, with 2.5 pF of Miller capacitance in total, which gives at least 24.5 MHz on the schematic. A first cut with 3.6 pF missed (doc/failures/core_ugb_slow_hot.rst).
      - loop bench at slow_hot and slow_cold (ugb row).
    * - DR4
      - The reach is the DAC current over the pairs' gm, and gm/ID rises about 20 % in the cold, so a reach of 18 mV at typical falls to 14 to 15 mV at -40 C.
@@ -40,7 +40,7 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR6
      - With 5 kOhm to mid-supply and the input at 0.15 V or 3.15 V, the gain at each end falls near 60 dB, and the follower error sums to about 3 mV against the 2 mV limit.
      - serious
-     - The output devices are wide (w=900 and w=300 at l=0.5), so the gain at the ends stays above 66 dB at every corner on the schematic.
+     - The output devices are wide (w=900 and w=300 at l=0.5). The gain at the ends of the range is at least 71 dB at four corners but 62.4 dB at fast_hot, below the plan's 66 dB, and the offset change over the range is still at most 0.61 mV (fast_hot) against the 2 mV limit.
      - loop bench prints gain_cm_db at every common mode, offset_cm bench at every corner (offset_cm row).
    * - DR7
      - On the falling edge of the settle step one pair takes its whole tail from a top node while the other pushes its tail into the opposite bottom node, so a bottom cascode would need a negative current.
@@ -60,10 +60,10 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - R2-1
      - The part is trimmed once but runs from 3.0 V to 3.6 V. With the handover near avdd - 1.3 V, mid-supply sits only 0.2 V below it at 3.0 V, so the other pair carries part of the gm there and the trimmed offset moves with the supply.
      - serious
-     - The handover is now referred to avss (vswitch about 1.3 V at tt, tracking the NMOS threshold), so the NMOS pair alone serves mid-supply at tt. At 3.0 V the PMOS pair still holds 2 % to 12 % of the gm at mid-supply from -40 C to 85 C. The trim runs at 3.3 V, and the reported trimmed offset is the worst of 3.0 V, 3.3 V and 3.6 V.
-     - trim bench on 40 samples at -40 C, 25 C and 85 C (offset_trimmed row).
+     - The handover is now referred to avss (vswitch about 1.3 V at tt, tracking the NMOS threshold), so the NMOS pair alone serves mid-supply at tt. At 3.0 V the PMOS pair still holds 2 % to 12 % of the gm at mid-supply from -40 C to 85 C. The trim runs at 3.3 V, and the reported trimmed offset is the worst of 3.0 V, 3.3 V and 3.6 V. The move from 3.3 V is kept as the project's own row trim_supply_shift (at most 0.5 mV, the supply share of the offset budget), and is at most 0.36 mV on 40 samples.
+     - trim bench on 40 samples at -40 C, 25 C and 85 C (offset_trimmed and trim_supply_shift rows).
    * - R2-2
      - With 1100 um2 per summing-mirror device for its share of the offset budget, the mirror pole falls near 48 MHz and costs 16 to 19 degrees.
      - serious
-     - The bottom mirror devices are 160 um2 each (w=80 l=2), and the pair's gm of 0.66 mS at tt keeps their share of the untrimmed offset near 1 mV. The mirror pole is about 146 MHz at tt (0.78 mS into about 0.85 pF).
+     - The bottom mirror devices are 160 um2 each (w=80 l=2), and the pair's gm of 0.66 mS at tt keeps their share of the untrimmed offset near 1 mV. The mirror pole is about 146 MHz at tt (0.78 mS into about 0.85 pF), and the untrimmed offset is at most 3.6 mV on 40 samples.
      - loop bench at every corner (pm row), trim bench (offset_untrimmed row).

@@ -1,16 +1,16 @@
 Headroom at slow_cold
 =====================
 
-The voltages below are read from the look-up tables at ss and -40 C, with each source-to-body voltage taken at the real source voltage of the stack. Every device runs at the gm/ID of its column except the NMOS tail, which carries 120 uA in w=100 l=2. Pairs use l=1, output, replica and floating devices l=0.5, current sources l=2, all with 10 um fingers. Each sum must fit in 2.8 V at 3.0 V, and a sum marked with an asterisk does not.
+The voltages below are read from the look-up tables at ss and -40 C, with each source-to-body voltage taken at the real source voltage of the stack. Every device runs at the gm/ID of its column except the NMOS tail, which carries 120 uA in w=120 l=2. Pairs use l=1, output, replica and floating devices l=0.5, current sources l=2, all with 10 um fingers. Each sum must fit in 2.8 V at 3.0 V, and a sum marked with an asterisk does not. make luts writes this table into build/luts/ from the tables it has just swept.
 
 ===========================================  ========  ========  ========  ========
 Voltage (V)                                      8 /V     10 /V     12 /V     15 /V
 ===========================================  ========  ========  ========  ========
-NMOS tail vdsat (120 uA, w=100 l=2)            0.140     0.140     0.140     0.140 
+NMOS tail vdsat (120 uA, w=120 l=2)            0.129     0.129     0.129     0.129 
 PMOS tail vdsat                                0.199     0.160     0.131     0.099 
-NMOS pair vgs, vsb at tail vdsat               1.197     1.149     1.115     1.076 
+NMOS pair vgs, vsb at tail vdsat               1.193     1.146     1.111     1.072 
 PMOS pair vgs, vbs at tail vdsat               1.471     1.411     1.367     1.316 
-Input pairs overlap                            3.007*    2.861*    2.754     2.631 
+Input pairs overlap                            2.992*    2.846*    2.739     2.616 
 PMOS output vgs                                1.330     1.281     1.243     1.197 
 NMOS output vgs                                1.146     1.104     1.072     1.033 
 Floating PMOS vgs, own well                    1.330     1.281     1.243     1.197 

@@ -376,7 +376,7 @@ PAIR_LENGTH = 1.0
 OUTPUT_LENGTH = 0.5
 SOURCE_LENGTH = 2.0
 FINGER_WIDTH = 10.0
-TAIL_DENSITY = 120e-6 / 100.0  # A/um, the NMOS tail of ocarail_core
+TAIL_DENSITY = 120e-6 / 120.0  # A/um, the NMOS tail of ocarail_core
 PAIR_VDS = 0.8
 SOURCE_VDS = 0.3
 HEADROOM_LIMIT = 2.8
@@ -401,7 +401,7 @@ def headroom(nfet, pfet, gm_id):
     # pairs meet where each tail sits at its vdsat, PMOS well at avdd
     pair_n = float(nfet.lookup("vgs", PAIR_LENGTH, PAIR_VDS, vsb=tail_n, finger_width=FINGER_WIDTH, gm_id=gm_id))
     pair_p = float(pfet.lookup("vgs", PAIR_LENGTH, PAIR_VDS, vsb=tail_p, finger_width=FINGER_WIDTH, gm_id=gm_id))
-    rows["NMOS tail vdsat (120 uA, w=100 l=2)"] = tail_n
+    rows["NMOS tail vdsat (120 uA, w=120 l=2)"] = tail_n
     rows["PMOS tail vdsat"] = tail_p
     rows["NMOS pair vgs, vsb at tail vdsat"] = pair_n
     rows["PMOS pair vgs, vbs at tail vdsat"] = pair_p
@@ -445,10 +445,11 @@ def headroom_report(nfet, pfet, gm_ids=(8.0, 10.0, 12.0, 15.0)):
         "",
         f"The voltages below are read from the look-up tables at {nfet.process} and {nfet.temp:g} C, with each "
         "source-to-body voltage taken at the real source voltage of the stack. Every device runs at the gm/ID "
-        f"of its column except the NMOS tail, which carries 120 uA in w=100 l=2. Pairs use l={PAIR_LENGTH:g}, "
+        f"of its column except the NMOS tail, which carries 120 uA in w=120 l=2. Pairs use l={PAIR_LENGTH:g}, "
         f"output, replica and floating devices l={OUTPUT_LENGTH:g}, current sources l={SOURCE_LENGTH:g}, all "
         f"with {FINGER_WIDTH:g} um fingers. Each sum must fit in {HEADROOM_LIMIT:g} V at 3.0 V, and a sum "
-        "marked with an asterisk does not.",
+        "marked with an asterisk does not. make luts writes this table into build/luts/ from the tables it has "
+        "just swept.",
         "",
         rule,
         "Voltage (V)".ljust(label_width) + "  " + "  ".join(f"{gm_id:g} /V".rjust(8) for gm_id in gm_ids),

@@ -37,7 +37,39 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
 
 ## Results
 
-RESULTS
+The figures come from the run of .ci/run in a fresh clone of this revision (`signoff run signoff/ocarail.toml`, verdict SIGNOFF OPEN). Every figure is simulated on the schematic netlist of ocarail_core and ocarail_trim, with junction areas and estimated wire loads, since no layout is drawn yet. The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
+
+| Row | Limit | Result | Bench | Corner | Netlist |
+|---|---|---|---|---|---|
+| Unity-gain bandwidth, lowest over the common mode | at least 20 MHz | 24.5 MHz | loop | slow_hot | schematic |
+| Phase margin, lowest over the common mode | at least 55 deg | 62.3 deg | loop | fast_hot | schematic |
+| Open-loop DC gain at mid-supply | at least 72 dB | 89.7 dB | loop | fast_hot | schematic |
+| Settling of 0.3 V to 2.7 V and back to 1 mV at 3.0 V | at most 200 ns | 114.6 ns | settle | slow_hot | schematic |
+| Offset after trim, -40 C to 85 C, 3.0 V to 3.6 V, 40 samples | at most 2.5 mV | 0.90 mV | trim | tt, 85 C | schematic |
+| Trim reach from code 32, each direction | at least 15 mV | 18.8 mV | trim_range | slow_cold | schematic |
+| Systematic offset change over 0.15 V to VDD - 0.15 V | at most 2 mV | 0.61 mV | offset_cm | fast_hot | schematic |
+| Quiescent current with bias and trim DAC, 3.3 V | at most 1.6 mA | 1.118 mA | iq | tt | schematic |
+| Whole buffer after power-up, settled error | at most 2.5 mV | 0.35 mV | buffer | slow_hot | schematic |
+| Whole buffer over the full staircase, settled error | at most 2.5 mV | 0.34 mV | buffer_sweep | tt | schematic |
+| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.21 us | buffer | fast_hot | schematic |
+| Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.36 mV | trim | tt, 85 C | schematic |
+| 0.1 % settling time, model against transistors | within 15 % | not measured, the model is not built | model | | |
+| Input noise at 1 MHz (stretch) | at most 15 nV/rtHz | 18.1 nV/rtHz, missed | noise | fast_hot | schematic |
+| THD at 100 kHz, 2 Vpp (stretch) | below -70 dBc | not measured, the model is not built | model | | |
+
+Reported figures of the same run:
+
+| Figure | Result | Bench | Corner | Netlist |
+|---|---|---|---|---|
+| Untrimmed offset at 25 C, 40 samples | 0.01 mV to 3.58 mV | trim | tt | schematic |
+| Residual right after the trim at 25 C, 40 samples | 0.002 mV to 0.37 mV | trim | tt | schematic |
+| Spread of the offset change over common mode, one sigma of 40 samples | 0.63 mV | offset_cm | tt | schematic |
+| Reference current into ibias | 10.23 uA | iq | tt | schematic |
+| Input noise at 1 MHz | 15.6 nV/rtHz | noise | tt | schematic |
+| Unity-gain bandwidth, highest over the common mode | 62.9 MHz | loop | fast_cold | schematic |
+| Open-loop gain at the ends of the common-mode range, lowest | 62.4 dB | loop | fast_hot | schematic |
+
+The ugb and pm rows are met on the schematic only. The specification judges them on the extracted core, which is not drawn yet (signoff/pending).
 
 ## Running
 

@@ -246,6 +246,16 @@ proc riser {device net kind x y {to_layer m2} {layer m3}} {
     vias $x $pin_y $pin_layer $layer
     wire $layer $x $pin_y $x $y
     vias $x $y $to_layer $layer
+    lappend ::reach($net) $x
+}
+
+# channel tracks on m2, each from the first riser of its net to the last
+proc tracks {names} {
+    upvar 1 track track
+    foreach net $names {
+        set xs [lsort -real $::reach($net)]
+        wire m2 [lindex $xs 0] $track($net) [lindex $xs end] $track($net)
+    }
 }
 
 # joins a riser of the same net that crosses a pin bar
@@ -283,6 +293,7 @@ proc new_cell {name} {
     select top cell
     array unset ::pin
     array unset ::device
+    array unset ::reach
 }
 
 # output stage
@@ -475,6 +486,105 @@ proc draw_classab {} {
     label_port avss m2 $port_x(avss) $track(avss) ground
 }
 
+# bias distribution
+# pmos row above the channel, nmos row below it, mirrors of one gate line side by side
+
+proc draw_bias {} {
+    set ref_cascode_w 10
+    set ref_cascode_l 1
+    set mirror_n_w 10
+    set mirror_n_l 2
+    set cascode_p_w 16
+    set cascode_p_l 1
+    set mirror_p_w 16
+    set mirror_p_l 6
+    set diode_ncasc_w 1
+    set diode_pcasc_w 1.6
+    set diode_vswitch_w 1.7
+    set diode_l 2
+
+    new_cell ocarail_bias
+    set nets {avss nrefd nbias ncasc vswitch pcasc pbias pd2 avdd}
+    foreach net $nets {
+        set track($net) [expr {0.5 + [lsearch $nets $net]}]
+    }
+    set top [expr {[llength $nets] + 0.5}]
+    set bottom -0.5
+    proc row_y {side w} {
+        upvar 1 top top bottom bottom
+        if {$side eq "p"} {return [expr {$top + $w / 2.0 + 1.01}]}
+        return [expr {$bottom - $w / 2.0 - 0.965}]
+    }
+
+    # pmos row
+    fet xmppcd p 2.5 [row_y p $diode_pcasc_w] $diode_pcasc_w $diode_l 1 pcasc pcasc avdd avdd
+    fet xmppc p 8.63 [row_y p $cascode_p_w] $cascode_p_w $cascode_p_l 1 pbias pcasc pd2 avdd
+    fet xmpref p 16.76 [row_y p $mirror_p_w] $mirror_p_w $mirror_p_l 1 pd2 pbias avdd avdd
+    fet xmpnc p 28.19 [row_y p $mirror_p_w] $mirror_p_w $mirror_p_l 1 ncasc pbias avdd avdd
+    fet xmpvs p 39.62 [row_y p $mirror_p_w] $mirror_p_w $mirror_p_l 1 vswitch pbias avdd avdd
+
+    # nmos row
+    fet xmnnc n 2.5 [row_y n $diode_ncasc_w] $diode_ncasc_w $diode_l 1 ncasc ncasc avss avss top
+    fet xmnvs n 9.13 [row_y n $diode_vswitch_w] $diode_vswitch_w $diode_l 1 vswitch vswitch avss avss top
+    fet xmnrc n 15.26 [row_y n $ref_cascode_w] $ref_cascode_w $ref_cascode_l 1 nbias ncasc nrefd avss top
+    fet xmnref n 21.39 [row_y n $mirror_n_w] $mirror_n_w $mirror_n_l 1 nrefd nbias avss avss top
+    fet xmnp n 28.02 [row_y n $mirror_n_w] $mirror_n_w $mirror_n_l 1 pbias nbias avss avss top
+    fet xmnpcs n 34.65 [row_y n $mirror_n_w] $mirror_n_w $mirror_n_l 1 pcasc nbias avss avss top
+
+    # narrow diodes, drain and gate joined on their track
+    riser xmppcd pcasc strap 1.355 $track(pcasc)
+    riser xmppcd pcasc gate 0.085 $track(pcasc)
+    riser xmppcd avdd strap 3.645 $track(avdd)
+    tap xmppcd avdd ring_bottom 3.645
+    riser xmnnc ncasc strap 1.355 $track(ncasc)
+    riser xmnnc ncasc gate 0.085 $track(ncasc)
+    riser xmnnc avss strap 3.645 $track(avss)
+    tap xmnnc avss ring_top 3.645
+    riser xmnvs vswitch strap 7.985 $track(vswitch)
+    riser xmnvs vswitch gate 6.715 $track(vswitch)
+    riser xmnvs avss strap 10.275 $track(avss)
+    tap xmnvs avss ring_top 10.275
+
+    # pmos reference branch and its cascode
+    riser xmppc pbias strap 7.985 $track(pbias)
+    riser xmppc pd2 strap 9.275 $track(pd2)
+    riser xmppc pcasc gate 6.715 $track(pcasc)
+    riser xmppc avdd ring_bottom 10.545 $track(avdd)
+    riser xmpref pd2 strap 13.615 $track(pd2)
+
+    # pbias mirrors
+    foreach device {xmpref xmpnc xmpvs} drain {pd2 ncasc vswitch} x {16.76 28.19 39.62} {
+        riser $device pbias gate $x $track(pbias)
+        set source_x [expr {$x + 3.145}]
+        riser $device avdd strap $source_x $track(avdd)
+        tap $device avdd ring_bottom $source_x
+    }
+    riser xmpnc ncasc strap 25.045 $track(ncasc)
+    riser xmpvs vswitch strap 36.475 $track(vswitch)
+
+    # nmos reference with its cascode, and the nbias mirrors
+    riser xmnrc nbias strap 14.615 $track(nbias)
+    riser xmnrc nrefd strap 15.905 $track(nrefd)
+    riser xmnrc ncasc gate 13.345 $track(ncasc)
+    riser xmnrc avss ring_top 17.175 $track(avss)
+    riser xmnref nrefd strap 20.245 $track(nrefd)
+    foreach device {xmnref xmnp xmnpcs} x {21.39 28.02 34.65} {
+        riser $device nbias gate $x $track(nbias)
+        set source_x [expr {$x + 1.145}]
+        riser $device avss strap $source_x $track(avss)
+        tap $device avss ring_top $source_x
+    }
+    riser xmnp pbias strap 26.875 $track(pbias)
+    riser xmnpcs pcasc strap 33.505 $track(pcasc)
+
+    tracks $nets
+    foreach net {nbias ncasc pbias pcasc vswitch} {
+        label_port $net m2 [lindex [lsort -real $::reach($net)] end] $track($net)
+    }
+    label_port avdd m2 [lindex [lsort -real $::reach(avdd)] end] $track(avdd) power
+    label_port avss m2 [lindex [lsort -real $::reach(avss)] end] $track(avss) ground
+}
+
 # core
 
 proc draw_core {} {
@@ -487,7 +597,7 @@ proc draw_core {} {
 # blocks, then the core
 
 if {[catch {
-    foreach block {output classab} {
+    foreach block {output classab bias} {
         draw_$block
         save ocarail_$block
     }

@@ -103,6 +103,48 @@ proc frame {device key} {
     return [dict get $::device($device) $key]
 }
 
+# x of a diffusion stripe or a finger, counted from the left, or from the right when negative
+proc column {device k} {
+    set xs [frame $device column_x]
+    if {$k < 0} {set k [expr {[llength $xs] + $k}]}
+    return [grid [lindex $xs $k]]
+}
+
+proc finger {device f} {
+    if {$f < 0} {set f [expr {[frame $device nf] + $f}]}
+    return [grid [expr {[column $device $f] + [frame $device pitch] / 2.0}]]
+}
+
+# just outside the guard ring, clear of its metal
+proc outside {device side} {
+    set x [frame $device x]
+    set reach [expr {[frame $device ring_x] + 0.6}]
+    return [grid [expr {$side eq "left" ? $x - $reach : $x + $reach}]]
+}
+
+# half the width of a device to its ring's centre line
+proc half_width {l nf} {
+    return [expr {($nf * ($l + 0.29) + 1.34) / 2.0}]
+}
+
+# next centre along a row: cursor is the x where the next ring may start
+proc slot {cursor_var l nf {gap 3.0}} {
+    upvar 1 $cursor_var cursor
+    set half [half_width $l $nf]
+    set x [grid [expr {$cursor + $half}]]
+    set cursor [expr {$x + $half + $gap}]
+    return $x
+}
+
+# centre heights of a pmos above the channel and an nmos below it
+proc above {top w} {
+    return [grid [expr {$top + $w / 2.0 + 1.01}]]
+}
+
+proc below {bottom w} {
+    return [grid [expr {$bottom - $w / 2.0 - 0.965}]]
+}
+
 # columns: nf+1 nets of the diffusion stripes, left to right
 # gates: nf nets of the fingers, "-" for a dummy tied to its outer stripe
 # the first gate net is strapped on the gate side, a second one opposite it
@@ -206,6 +248,22 @@ proc fet {name type x y w l nf drain gate source body {gate_side bottom}} {
     mos $name $type $x $y $w $l $columns $gates $body $gate_side
 }
 
+# matched devices sharing one diffusion: units of two fingers around one drain
+# stripe, in the order of pattern (a string of A and B), a dummy finger at each end
+# roles: {A {drain gate} B {drain gate}}
+proc matched {name type x y w l pattern roles source body {gate_side bottom}} {
+    set columns [list $source $source]
+    set gates [list -]
+    foreach unit [split $pattern ""] {
+        lassign [dict get $roles $unit] drain gate
+        lappend columns $drain $source
+        lappend gates $gate $gate
+    }
+    lappend columns $source
+    lappend gates -
+    mos $name $type $x $y $w $l $columns $gates $body $gate_side
+}
+
 # high-resistance poly of fixed width 1.41 um, r0 at the top contact
 proc resistor {name x y l r0 r1 sub} {
     place $name sky130_fd_pr__res_high_po_1p41 $x $y [list l $l viagt 100 viagb 100]
@@ -306,64 +364,41 @@ proc draw_output {} {
     set nmos_w 10
     set nmos_l 0.5
     set nmos_nf 30
-    set rz_l 5.6
-    set cc_w 25
-    set cc_l 25
+    set rz_l 1.5
+    set cc_w 28
+    set cc_l 28
 
     new_cell ocarail_output
-    set track(avss) 7.0
-    set track(gn) 8.0
-    set track(out) 9.0
-    set track(gp) 10.0
-    set track(avdd) 11.0
-    set pmos_y [expr {$track(avdd) + 1.5 + $pmos_w / 2.0 + 1.01}]
-
+    set nets {avss gn out gp avdd}
+    foreach net $nets {
+        set track($net) [expr {7.0 + [lsearch $nets $net]}]
+    }
     fet xmno n 0 0 $nmos_w $nmos_l $nmos_nf out gn avss avss top
-    fet xmpo p 0 $pmos_y $pmos_w $pmos_l $pmos_nf out gp avdd avdd bottom
+    fet xmpo p 0 [above [expr {$track(avdd) + 1.5}] $pmos_w] $pmos_w $pmos_l $pmos_nf out gp avdd avdd bottom
 
     # miller branches, mirrored about the output pair
-    set rz_x 28.0
-    set rz_y 16.0
-    set cc_x [expr {$rz_x + 3.1 + $cc_w / 2.0 + 0.93}]
-    set cc_y 13.0
+    set rz_x [grid [expr {[frame xmpo ring_x] + 4.45}]]
+    set rz_y [grid [expr {$track(avdd) + 0.5 + $rz_l / 2.0 + 2.645}]]
+    set cc_x [grid [expr {$rz_x + 1.535 + 2.0 + $cc_w / 2.0 + 0.93}]]
+    set cc_y [grid [expr {$track(out) + $cc_l / 2.0 - 8.5}]]
     resistor xrzp -$rz_x $rz_y $rz_l ccp gp avss
     resistor xrzn $rz_x $rz_y $rz_l ccn gn avss
     capacitor xccp -$cc_x $cc_y $cc_w $cc_l ccp out
     capacitor xccn $cc_x $cc_y $cc_w $cc_l ccn out 1
 
-    # channel tracks
-    set strip [frame xccn strip_x]
-    wire m2 -29.0 $track(avss) 29.0 $track(avss)
-    wire m2 -12.0 $track(gn) $rz_x $track(gn)
-    wire m2 -$strip $track(out) $strip $track(out)
-    wire m2 -$rz_x $track(gp) 17.5 $track(gp)
-    wire m2 -23.0 $track(avdd) 23.0 $track(avdd)
-
-    # output devices
-    foreach x {-20 -10 0 10 20} {
-        riser xmpo out strap $x $track(out)
+    # output devices, drains and sources spread along the pair
+    foreach k {10 20 30 40 50} {riser xmpo out strap [column xmpo $k] $track(out)}
+    foreach k {5 15 25 35 45 55} {
+        riser xmpo avdd strap [column xmpo $k] $track(avdd)
+        tap xmpo avdd ring_bottom [column xmpo $k]
     }
-    foreach x {-10 0 10} {
-        riser xmno out strap $x $track(out)
+    foreach f {2 -3} {riser xmpo gp gate [finger xmpo $f] $track(gp)}
+    foreach k {6 14 16 24} {riser xmno out strap [column xmno $k] $track(out)}
+    foreach k {3 11 19 27} {
+        riser xmno avss strap [column xmno $k] $track(avss)
+        tap xmno avss ring_top [column xmno $k]
     }
-    foreach x {-15 -5 5 15} {
-        riser xmpo avdd strap $x $track(avdd)
-    }
-    foreach x {-23 23} {
-        riser xmpo avdd ring_bottom $x $track(avdd)
-    }
-    foreach x {-17.5 17.5} {
-        riser xmpo gp gate $x $track(gp)
-    }
-    foreach x {-5 5} {
-        riser xmno avss strap $x $track(avss)
-    }
-    foreach x {-11.5 11.5} {
-        riser xmno avss ring_top $x $track(avss)
-    }
-    foreach x {-7.5 7.5} {
-        riser xmno gn gate $x $track(gn)
-    }
+    foreach f {0 -1} {riser xmno gn gate [finger xmno $f] $track(gn)}
 
     # miller loops: gate track, nulling resistor, top plate over the cap, bottom plate on out
     foreach side {-1 1} resistor {xrzp xrzn} cap {xccp xccn} gate {gp gn} plate {ccp ccn} {
@@ -377,18 +412,20 @@ proc draw_output {} {
         wire m4 $x $over_y [frame $cap plate_x] $over_y
         wire m4 [frame $cap plate_x] $over_y [frame $cap plate_x] [pin_y $cap $plate top]
         vias [frame $cap strip_x] $track(out) m2 m3
+        lappend ::reach(out) [frame $cap strip_x]
     }
 
-    # ports
+    tracks $nets
     label_port avss m2 0 $track(avss) ground
     label_port gn m2 0 $track(gn)
-    label_port out m2 -2.5 $track(out)
+    label_port out m2 0 $track(out)
     label_port gp m2 0 $track(gp)
     label_port avdd m2 0 $track(avdd) power
 }
 
 # class-ab control
-# pmos row above the channel, nmos row below it, each stack in its own column
+# pmos row above the channel, nmos row below it, the nmos stack on the left,
+# the floating pair in the middle, the pmos stack on the right
 
 proc draw_classab {} {
     set float_n_w 10
@@ -396,18 +433,19 @@ proc draw_classab {} {
     set float_p_w 10
     set float_p_nf 6
     set float_l 1
-    set source_n_w 24
-    set source_n_l 6
+    set source_n_w 18
+    set source_n_nf 2
+    set source_n_l 4
     set stack_n_float_w 7
     set stack_n_float_l 1
-    set stack_n_out_w 7.5
+    set stack_n_out_w 5.6
     set stack_n_out_l 0.5
     set source_p_w 15
     set source_p_l 2
     set stack_p_float_w 10.5
     set stack_p_float_nf 2
     set stack_p_float_l 1
-    set stack_p_out_w 7.5
+    set stack_p_out_w 5.6
     set stack_p_out_nf 3
     set stack_p_out_l 0.5
 
@@ -419,88 +457,79 @@ proc draw_classab {} {
     set top [expr {[llength $nets] + 0.5}]
     set bottom -0.5
 
-    # pmos row
-    fet xmpsn p 3.815 [expr {$top + $source_n_w / 2.0 + 1.01}] $source_n_w $source_n_l 1 vabn pbias avdd avdd
-    fet xmpab p 15.17 [expr {$top + $float_p_w / 2.0 + 1.01}] $float_p_w $float_l $float_p_nf gn vabp gp gp
-    fet xmpsab p 24.67 [expr {$top + $stack_p_float_w / 2.0 + 1.01}] $stack_p_float_w $stack_p_float_l $stack_p_float_nf vabp vabp sp sp
-    fet xmpspo p 31.485 [expr {$top + $stack_p_out_w / 2.0 + 1.01}] $stack_p_out_w $stack_p_out_l $stack_p_out_nf sp sp avdd avdd
+    set cursor 0
+    fet xmpsn p [slot cursor $source_n_l $source_n_nf] [above $top $source_n_w] $source_n_w $source_n_l $source_n_nf vabn pbias avdd avdd
+    fet xmpab p [slot cursor $float_l $float_p_nf] [above $top $float_p_w] $float_p_w $float_l $float_p_nf gn vabp gp gp
+    fet xmpsab p [slot cursor $stack_p_float_l $stack_p_float_nf] [above $top $stack_p_float_w] $stack_p_float_w $stack_p_float_l $stack_p_float_nf vabp vabp sp sp
+    fet xmpspo p [slot cursor $stack_p_out_l $stack_p_out_nf] [above $top $stack_p_out_w] $stack_p_out_w $stack_p_out_l $stack_p_out_nf sp sp avdd avdd
 
-    # nmos row
-    fet xmnsno n 2.0 [expr {$bottom - $stack_n_out_w / 2.0 - 0.965}] $stack_n_out_w $stack_n_out_l 1 sn sn avss avss top
-    fet xmnsab n 6.0 [expr {$bottom - $stack_n_float_w / 2.0 - 0.965}] $stack_n_float_w $stack_n_float_l 1 vabn vabn sn avss top
-    fet xmnab n 19.04 [expr {$bottom - $float_n_w / 2.0 - 0.965}] $float_n_w $float_l $float_n_nf gp vabn gn avss top
-    fet xmnsp n 24.67 [expr {$bottom - $source_p_w / 2.0 - 0.965}] $source_p_w $source_p_l 1 vabp nbias avss avss top
+    set cursor 0
+    fet xmnsno n [slot cursor $stack_n_out_l 1] [below $bottom $stack_n_out_w] $stack_n_out_w $stack_n_out_l 1 sn sn avss avss top
+    fet xmnsab n [slot cursor $stack_n_float_l 1] [below $bottom $stack_n_float_w] $stack_n_float_w $stack_n_float_l 1 vabn vabn sn avss top
+    fet xmnab n [slot cursor $float_l $float_n_nf] [below $bottom $float_n_w] $float_n_w $float_l $float_n_nf gp vabn gn avss top
+    fet xmnsp n [slot cursor $source_p_l 1] [below $bottom $source_p_w] $source_p_w $source_p_l 1 vabp nbias avss avss top
 
     foreach device {xmpsab xmpspo xmnsno xmnsab} net {vabp sp sn vabn} {
         diode $device $net
     }
 
     # nmos stack
-    riser xmpsn vabn strap 0.67 $track(vabn)
-    riser xmpsn pbias gate 3.815 $track(pbias)
-    riser xmpsn avdd strap 6.96 $track(avdd)
-    tap xmpsn avdd ring_bottom 6.96
-    riser xmnsab vabn strap 5.355 $track(vabn)
-    riser xmnsab sn strap 6.645 $track(sn)
-    riser xmnsab avss ring_top 4.085 $track(avss)
-    riser xmnsno sn strap 1.605 $track(sn)
-    riser xmnsno avss strap 2.395 $track(avss)
-    tap xmnsno avss ring_top 2.395
+    riser xmpsn vabn strap [column xmpsn 0] $track(vabn)
+    riser xmpsn pbias gate [finger xmpsn -1] $track(pbias)
+    riser xmpsn avdd strap [column xmpsn 1] $track(avdd)
+    tap xmpsn avdd ring_bottom [column xmpsn 1]
+    riser xmnsab vabn strap [column xmnsab 0] $track(vabn)
+    riser xmnsab sn strap [column xmnsab 1] $track(sn)
+    riser xmnsab avss ring_top [outside xmnsab left] $track(avss)
+    riser xmnsno sn strap [column xmnsno 0] $track(sn)
+    riser xmnsno avss strap [column xmnsno 1] $track(avss)
+    tap xmnsno avss ring_top [column xmnsno 1]
 
     # floating pair
-    riser xmpab gn strap 13.88 $track(gn)
-    riser xmpab gp strap 15.17 $track(gp)
-    tap xmpab gp ring_bottom 15.17
-    riser xmpab vabp gate 16.46 $track(vabp)
-    riser xmnab gp strap 17.75 $track(gp)
-    riser xmnab gn strap 19.04 $track(gn)
-    riser xmnab vabn gate 20.33 $track(vabn)
-    riser xmnab avss ring_top 21.6 $track(avss)
+    riser xmpab gn strap [column xmpab 0] $track(gn)
+    riser xmpab gp strap [column xmpab 3] $track(gp)
+    tap xmpab gp ring_bottom [column xmpab 3]
+    riser xmpab vabp gate [finger xmpab 4] $track(vabp)
+    riser xmnab gp strap [column xmnab 0] $track(gp)
+    riser xmnab gn strap [column xmnab 1] $track(gn)
+    riser xmnab vabn gate [outside xmnab right] $track(vabn)
+    riser xmnab avss ring_top [outside xmnab left] $track(avss)
 
     # pmos stack
-    riser xmpsab vabp strap 23.38 $track(vabp)
-    riser xmpsab sp strap 24.67 $track(sp)
-    riser xmpsab sp ring_bottom 26.0 $track(sp)
-    riser xmpspo sp strap 31.88 $track(sp)
-    riser xmpspo avdd strap 32.67 $track(avdd)
-    riser xmpspo avdd ring_bottom 30.3 $track(avdd)
-    riser xmnsp vabp strap 23.525 $track(vabp)
-    riser xmnsp nbias gate 24.67 $track(nbias)
-    riser xmnsp avss strap 25.815 $track(avss)
-    tap xmnsp avss ring_top 25.815
+    riser xmpsab vabp strap [column xmpsab 0] $track(vabp)
+    riser xmpsab sp strap [column xmpsab 1] $track(sp)
+    riser xmpsab sp ring_bottom [outside xmpsab right] $track(sp)
+    riser xmpspo sp strap [column xmpspo 0] $track(sp)
+    riser xmpspo avdd strap [column xmpspo 1] $track(avdd)
+    tap xmpspo avdd ring_bottom [column xmpspo 1]
+    riser xmnsp vabp strap [column xmnsp 0] $track(vabp)
+    riser xmnsp nbias gate [finger xmnsp 0] $track(nbias)
+    riser xmnsp avss strap [column xmnsp 1] $track(avss)
+    tap xmnsp avss ring_top [column xmnsp 1]
 
-    # channel tracks, each from its first riser to its last
-    foreach {net x1 x2} {
-        avss 2.395 25.815  nbias 24.67 24.67  sn 1.605 6.645  vabn 0.67 20.33
-        gn 13.88 19.04  gp 15.17 17.75  vabp 16.46 23.525  sp 24.67 31.88
-        pbias 3.815 3.815  avdd 6.96 32.67
-    } {
-        wire m2 $x1 $track($net) $x2 $track($net)
-        set port_x($net) [expr {($x1 + $x2) / 2.0}]
-    }
-
+    tracks $nets
     foreach net {pbias nbias vabp vabn gp gn} {
-        label_port $net m2 $port_x($net) $track($net)
+        label_port $net m2 [lindex [lsort -real $::reach($net)] 0] $track($net)
     }
-    label_port avdd m2 $port_x(avdd) $track(avdd) power
-    label_port avss m2 $port_x(avss) $track(avss) ground
+    label_port avdd m2 [lindex [lsort -real $::reach(avdd)] 0] $track(avdd) power
+    label_port avss m2 [lindex [lsort -real $::reach(avss)] 0] $track(avss) ground
 }
 
 # bias distribution
-# pmos row above the channel, nmos row below it, mirrors of one gate line side by side
+# pmos row above the channel, nmos row below it, the mirrors of one gate line side by side
 
 proc draw_bias {} {
     set ref_cascode_w 10
     set ref_cascode_l 1
     set mirror_n_w 10
     set mirror_n_l 2
-    set cascode_p_w 16
+    set cascode_p_w 24
     set cascode_p_l 1
-    set mirror_p_w 16
-    set mirror_p_l 6
+    set mirror_p_w 24
+    set mirror_p_l 4
     set diode_ncasc_w 1
-    set diode_pcasc_w 1.6
-    set diode_vswitch_w 1.7
+    set diode_pcasc_w 2.4
+    set diode_vswitch_w 2.4
     set diode_l 2
 
     new_cell ocarail_bias
@@ -510,72 +539,56 @@ proc draw_bias {} {
     }
     set top [expr {[llength $nets] + 0.5}]
     set bottom -0.5
-    proc row_y {side w} {
-        upvar 1 top top bottom bottom
-        if {$side eq "p"} {return [expr {$top + $w / 2.0 + 1.01}]}
-        return [expr {$bottom - $w / 2.0 - 0.965}]
+
+    set cursor 0
+    fet xmppcd p [slot cursor $diode_l 1] [above $top $diode_pcasc_w] $diode_pcasc_w $diode_l 1 pcasc pcasc avdd avdd
+    fet xmppc p [slot cursor $cascode_p_l 1] [above $top $cascode_p_w] $cascode_p_w $cascode_p_l 1 pbias pcasc pd2 avdd
+    foreach device {xmpref xmpnc xmpvs} drain {pd2 ncasc vswitch} {
+        fet $device p [slot cursor $mirror_p_l 1] [above $top $mirror_p_w] $mirror_p_w $mirror_p_l 1 $drain pbias avdd avdd
     }
 
-    # pmos row
-    fet xmppcd p 2.5 [row_y p $diode_pcasc_w] $diode_pcasc_w $diode_l 1 pcasc pcasc avdd avdd
-    fet xmppc p 8.63 [row_y p $cascode_p_w] $cascode_p_w $cascode_p_l 1 pbias pcasc pd2 avdd
-    fet xmpref p 16.76 [row_y p $mirror_p_w] $mirror_p_w $mirror_p_l 1 pd2 pbias avdd avdd
-    fet xmpnc p 28.19 [row_y p $mirror_p_w] $mirror_p_w $mirror_p_l 1 ncasc pbias avdd avdd
-    fet xmpvs p 39.62 [row_y p $mirror_p_w] $mirror_p_w $mirror_p_l 1 vswitch pbias avdd avdd
-
-    # nmos row
-    fet xmnnc n 2.5 [row_y n $diode_ncasc_w] $diode_ncasc_w $diode_l 1 ncasc ncasc avss avss top
-    fet xmnvs n 9.13 [row_y n $diode_vswitch_w] $diode_vswitch_w $diode_l 1 vswitch vswitch avss avss top
-    fet xmnrc n 15.26 [row_y n $ref_cascode_w] $ref_cascode_w $ref_cascode_l 1 nbias ncasc nrefd avss top
-    fet xmnref n 21.39 [row_y n $mirror_n_w] $mirror_n_w $mirror_n_l 1 nrefd nbias avss avss top
-    fet xmnp n 28.02 [row_y n $mirror_n_w] $mirror_n_w $mirror_n_l 1 pbias nbias avss avss top
-    fet xmnpcs n 34.65 [row_y n $mirror_n_w] $mirror_n_w $mirror_n_l 1 pcasc nbias avss avss top
+    set cursor 0
+    fet xmnnc n [slot cursor $diode_l 1] [below $bottom $diode_ncasc_w] $diode_ncasc_w $diode_l 1 ncasc ncasc avss avss top
+    fet xmnvs n [slot cursor $diode_l 1] [below $bottom $diode_vswitch_w] $diode_vswitch_w $diode_l 1 vswitch vswitch avss avss top
+    fet xmnrc n [slot cursor $ref_cascode_l 1] [below $bottom $ref_cascode_w] $ref_cascode_w $ref_cascode_l 1 nbias ncasc nrefd avss top
+    fet xmnref n [slot cursor $mirror_n_l 1] [below $bottom $mirror_n_w] $mirror_n_w $mirror_n_l 1 nrefd nbias avss avss top
+    foreach device {xmnp xmnpcs} drain {pbias pcasc} {
+        fet $device n [slot cursor $mirror_n_l 1] [below $bottom $mirror_n_w] $mirror_n_w $mirror_n_l 1 $drain nbias avss avss top
+    }
 
     # narrow diodes, drain and gate joined on their track
-    riser xmppcd pcasc strap 1.355 $track(pcasc)
-    riser xmppcd pcasc gate 0.085 $track(pcasc)
-    riser xmppcd avdd strap 3.645 $track(avdd)
-    tap xmppcd avdd ring_bottom 3.645
-    riser xmnnc ncasc strap 1.355 $track(ncasc)
-    riser xmnnc ncasc gate 0.085 $track(ncasc)
-    riser xmnnc avss strap 3.645 $track(avss)
-    tap xmnnc avss ring_top 3.645
-    riser xmnvs vswitch strap 7.985 $track(vswitch)
-    riser xmnvs vswitch gate 6.715 $track(vswitch)
-    riser xmnvs avss strap 10.275 $track(avss)
-    tap xmnvs avss ring_top 10.275
+    foreach device {xmppcd xmnnc xmnvs} net {pcasc ncasc vswitch} supply {avdd avss avss} ring {ring_bottom ring_top ring_top} {
+        riser $device $net strap [column $device 0] $track($net)
+        riser $device $net gate [outside $device left] $track($net)
+        riser $device $supply strap [column $device 1] $track($supply)
+        tap $device $supply $ring [column $device 1]
+    }
 
-    # pmos reference branch and its cascode
-    riser xmppc pbias strap 7.985 $track(pbias)
-    riser xmppc pd2 strap 9.275 $track(pd2)
-    riser xmppc pcasc gate 6.715 $track(pcasc)
-    riser xmppc avdd ring_bottom 10.545 $track(avdd)
-    riser xmpref pd2 strap 13.615 $track(pd2)
+    # pmos reference and its cascode
+    riser xmppc pbias strap [column xmppc 0] $track(pbias)
+    riser xmppc pd2 strap [column xmppc 1] $track(pd2)
+    riser xmppc pcasc gate [outside xmppc left] $track(pcasc)
+    riser xmppc avdd ring_bottom [outside xmppc right] $track(avdd)
 
     # pbias mirrors
-    foreach device {xmpref xmpnc xmpvs} drain {pd2 ncasc vswitch} x {16.76 28.19 39.62} {
-        riser $device pbias gate $x $track(pbias)
-        set source_x [expr {$x + 3.145}]
-        riser $device avdd strap $source_x $track(avdd)
-        tap $device avdd ring_bottom $source_x
+    foreach device {xmpref xmpnc xmpvs} drain {pd2 ncasc vswitch} {
+        riser $device $drain strap [column $device 0] $track($drain)
+        riser $device pbias gate [finger $device 0] $track(pbias)
+        riser $device avdd strap [column $device 1] $track(avdd)
+        tap $device avdd ring_bottom [column $device 1]
     }
-    riser xmpnc ncasc strap 25.045 $track(ncasc)
-    riser xmpvs vswitch strap 36.475 $track(vswitch)
 
     # nmos reference with its cascode, and the nbias mirrors
-    riser xmnrc nbias strap 14.615 $track(nbias)
-    riser xmnrc nrefd strap 15.905 $track(nrefd)
-    riser xmnrc ncasc gate 13.345 $track(ncasc)
-    riser xmnrc avss ring_top 17.175 $track(avss)
-    riser xmnref nrefd strap 20.245 $track(nrefd)
-    foreach device {xmnref xmnp xmnpcs} x {21.39 28.02 34.65} {
-        riser $device nbias gate $x $track(nbias)
-        set source_x [expr {$x + 1.145}]
-        riser $device avss strap $source_x $track(avss)
-        tap $device avss ring_top $source_x
+    riser xmnrc nbias strap [column xmnrc 0] $track(nbias)
+    riser xmnrc nrefd strap [column xmnrc 1] $track(nrefd)
+    riser xmnrc ncasc gate [outside xmnrc left] $track(ncasc)
+    riser xmnrc avss ring_top [outside xmnrc right] $track(avss)
+    foreach device {xmnref xmnp xmnpcs} drain {nrefd pbias pcasc} {
+        riser $device $drain strap [column $device 0] $track($drain)
+        riser $device nbias gate [finger $device 0] $track(nbias)
+        riser $device avss strap [column $device 1] $track(avss)
+        tap $device avss ring_top [column $device 1]
     }
-    riser xmnp pbias strap 26.875 $track(pbias)
-    riser xmnpcs pcasc strap 33.505 $track(pcasc)
 
     tracks $nets
     foreach net {nbias ncasc pbias pcasc vswitch} {
@@ -583,6 +596,123 @@ proc draw_bias {} {
     }
     label_port avdd m2 [lindex [lsort -real $::reach(avdd)] end] $track(avdd) power
     label_port avss m2 [lindex [lsort -real $::reach(avss)] end] $track(avss) ground
+}
+
+# input pairs, current switch and top-node sinks
+# pmos pair and the switch mirror above the channel, the nmos pair, tail, switch
+# and sinks below it
+
+proc draw_input {} {
+    set pair_n_w 10
+    set pair_n_l 1
+    set pair_n_units 4
+    set tail_w 10
+    set tail_l 2
+    set tail_nf 12
+    set switch_w 10
+    set switch_l 2
+    set switch_nf 16
+    set mirror_w 12
+    set mirror_l 1
+    set mirror_units 8
+    set sink_w 10
+    set sink_l 2
+    set sink_units 3
+    set sink_diode_nf 3
+    set pair_p_w 20
+    set pair_p_l 1
+    set pair_p_units 6
+
+    new_cell ocarail_input
+    set nets {avss nbias tailn vswitch skd top_r top_l inp inn swd bot_r bot_l tailp avdd}
+    foreach net $nets {
+        set track($net) [expr {0.5 + [lsearch $nets $net]}]
+    }
+    set top [expr {[llength $nets] + 0.5}]
+    set bottom -0.5
+    set pattern_n [string repeat ABBA [expr {$pair_n_units / 2}]]
+    set pattern_p [string repeat ABBA [expr {$pair_p_units / 2}]]
+    set half_mirror [string repeat ABBA [expr {$mirror_units / 4}]]
+    set pattern_mirror ${half_mirror}CC${half_mirror}
+    set pattern_sink [string range ABBAABBAAB 0 [expr {2 * $sink_units - 1}]]
+
+    # nmos pair, tail, switch, sinks
+    set cursor 0
+    matched xmn12 n [slot cursor $pair_n_l [expr {4 * $pair_n_units + 2}]] [below $bottom $pair_n_w] \
+        $pair_n_w $pair_n_l $pattern_n {A {top_r inp} B {top_l inn}} tailn avss top
+    fet xmnt n [slot cursor $tail_l $tail_nf] [below $bottom $tail_w] $tail_w $tail_l $tail_nf tailn nbias avss avss top
+    fet xmnsw n [slot cursor $switch_l $switch_nf] [below $bottom $switch_w] $switch_w $switch_l $switch_nf swd vswitch tailn avss top
+    matched xmnk n [slot cursor $sink_l [expr {4 * $sink_units + 2}]] [below $bottom $sink_w] \
+        $sink_w $sink_l $pattern_sink {A {top_l skd} B {top_r skd}} avss avss top
+    fet xmnkd n [slot cursor $sink_l $sink_diode_nf] [below $bottom $sink_w] $sink_w $sink_l $sink_diode_nf skd skd avss avss top
+
+    # pmos pair, and the switch mirror over the switch
+    set cursor 0
+    matched xmp12 p [slot cursor $pair_p_l [expr {4 * $pair_p_units + 2}]] [above $top $pair_p_w] \
+        $pair_p_w $pair_p_l $pattern_p {A {bot_r inp} B {bot_l inn}} tailp tailp
+    matched xmpsw p [frame xmnsw x] [above $top $mirror_w] $mirror_w $mirror_l $pattern_mirror \
+        {A {swd swd} B {tailp swd} C {skd swd}} avdd avdd
+
+    # nmos pair, drains symmetric about its centre
+    set centre [expr {2 * $pair_n_units + 1}]
+    foreach k [list [expr {$centre - 1}] [expr {$centre + 1}]] {riser xmn12 top_r strap [column xmn12 $k] $track(top_r)}
+    foreach k [list [expr {$centre - 3}] [expr {$centre + 3}]] {riser xmn12 top_l strap [column xmn12 $k] $track(top_l)}
+    riser xmn12 tailn strap [column xmn12 $centre] $track(tailn)
+    riser xmn12 inp gate [finger xmn12 1] $track(inp)
+    riser xmn12 inn gate [finger xmn12 -4] $track(inn)
+    foreach side {left right} {riser xmn12 avss ring_top [outside xmn12 $side] $track(avss)}
+
+    # tail and switch
+    foreach k {4 8} {riser xmnt tailn strap [column xmnt $k] $track(tailn)}
+    foreach k {5 7} {
+        riser xmnt avss strap [column xmnt $k] $track(avss)
+        tap xmnt avss ring_top [column xmnt $k]
+    }
+    riser xmnt nbias gate [finger xmnt 5] $track(nbias)
+    set centre [expr {$switch_nf / 2}]
+    foreach k [list [expr {$centre - 2}] [expr {$centre + 2}]] {riser xmnsw swd strap [column xmnsw $k] $track(swd)}
+    foreach k [list [expr {$centre - 1}] [expr {$centre + 1}]] {riser xmnsw tailn strap [column xmnsw $k] $track(tailn)}
+    riser xmnsw vswitch gate [finger xmnsw $centre] $track(vswitch)
+    riser xmnsw avss ring_top [outside xmnsw left] $track(avss)
+
+    # sinks
+    set centre [expr {2 * $sink_units + 1}]
+    riser xmnk top_l strap [column xmnk [expr {$centre + 1}]] $track(top_l)
+    riser xmnk top_r strap [column xmnk [expr {$centre - 1}]] $track(top_r)
+    riser xmnk avss strap [column xmnk $centre] $track(avss)
+    tap xmnk avss ring_top [column xmnk $centre]
+    riser xmnk skd gate [finger xmnk 3] $track(skd)
+    diode xmnkd skd
+    riser xmnkd skd strap [column xmnkd 0] $track(skd)
+    riser xmnkd avss strap [column xmnkd 1] $track(avss)
+    tap xmnkd avss ring_top [column xmnkd 1]
+
+    # pmos pair
+    set centre [expr {2 * $pair_p_units + 1}]
+    foreach k [list [expr {$centre - 3}] [expr {$centre + 3}]] {riser xmp12 bot_r strap [column xmp12 $k] $track(bot_r)}
+    foreach k [list [expr {$centre - 1}] [expr {$centre + 1}]] {riser xmp12 bot_l strap [column xmp12 $k] $track(bot_l)}
+    riser xmp12 tailp strap [column xmp12 $centre] $track(tailp)
+    tap xmp12 tailp ring_bottom [column xmp12 $centre]
+    riser xmp12 inp gate [finger xmp12 1] $track(inp)
+    riser xmp12 inn gate [finger xmp12 -4] $track(inn)
+
+    # switch mirror
+    set centre [expr {2 * $mirror_units + 3}]
+    foreach k [list [expr {$centre - 3}] [expr {$centre + 3}]] {riser xmpsw swd strap [column xmpsw $k] $track(swd)}
+    foreach k [list [expr {$centre - 5}] [expr {$centre + 5}]] {riser xmpsw tailp strap [column xmpsw $k] $track(tailp)}
+    riser xmpsw skd strap [column xmpsw [expr {$centre - 1}]] $track(skd)
+    riser xmpsw swd gate [finger xmpsw 5] $track(swd)
+    foreach k [list [expr {$centre - 10}] $centre [expr {$centre + 10}]] {
+        riser xmpsw avdd strap [column xmpsw $k] $track(avdd)
+        tap xmpsw avdd ring_bottom [column xmpsw $k]
+    }
+
+    tracks $nets
+    foreach net {inp inn nbias vswitch top_l top_r bot_l bot_r} {
+        label_port $net m2 [lindex [lsort -real $::reach($net)] 0] $track($net)
+    }
+    label_port avdd m2 [lindex [lsort -real $::reach(avdd)] 0] $track(avdd) power
+    label_port avss m2 [lindex [lsort -real $::reach(avss)] 0] $track(avss) ground
 }
 
 # core
@@ -597,7 +727,7 @@ proc draw_core {} {
 # blocks, then the core
 
 if {[catch {
-    foreach block {output classab bias} {
+    foreach block {output classab bias input} {
         draw_$block
         save ocarail_$block
     }

@@ -715,6 +715,120 @@ proc draw_input {} {
     label_port avss m2 [lindex [lsort -real $::reach(avss)] 0] $track(avss) ground
 }
 
+# summing stage
+# nmos row, lower channel, cascode row, upper channel, top sources
+
+proc draw_summing {} {
+    set source_w 24
+    set source_l 4
+    set source_units 8
+    set cascode_p_w 15
+    set cascode_p_l 1
+    set cascode_p_nf 16
+    set float_n_w 10
+    set float_n_nf 2
+    set float_p_w 10
+    set float_p_nf 6
+    set float_l 1
+    set cascode_n_w 10
+    set cascode_n_l 1
+    set cascode_n_nf 12
+    set mirror_w 5
+    set mirror_l 1
+    set mirror_units 4
+
+    new_cell ocarail_summing
+    set lower {avss ncasc bot_l bot_r gn vabn fb fa vabp gp}
+    set upper {pcasc top_r top_l pbias avdd}
+    foreach net $lower {
+        set track($net) [expr {0.5 + [lsearch $lower $net]}]
+    }
+    set cascode_top [expr {[llength $lower] + 0.5}]
+    set upper_bottom [expr {$cascode_top + $cascode_p_w + 2.02 + 0.5}]
+    foreach net $upper {
+        set track($net) [expr {$upper_bottom + 0.5 + [lsearch $upper $net]}]
+    }
+    set source_bottom [expr {$upper_bottom + [llength $upper] + 0.5}]
+
+    # top sources, interdigitated
+    set source_nf [expr {4 * $source_units + 2}]
+    set centre [expr {[half_width $source_l $source_nf]}]
+    matched xmpt p $centre [above $source_bottom $source_w] $source_w $source_l \
+        [string repeat ABBA [expr {$source_units / 2}]] {A {top_l pbias} B {top_r pbias}} avdd avdd
+
+    # nmos row: floating source, left cascode, bottom mirror, right cascode
+    set mirror_nf [expr {4 * $mirror_units + 2}]
+    set spread [expr {[half_width $mirror_l $mirror_nf] + 3.0 + [half_width $cascode_n_l $cascode_n_nf]}]
+    set left [grid [expr {$centre - $spread}]]
+    set right [grid [expr {$centre + $spread}]]
+    set float_x [grid [expr {$left - [half_width $cascode_n_l $cascode_n_nf] - 3.0 - [half_width $float_l $float_n_nf]}]]
+    fet xmnf_l n $float_x [below -0.5 $float_n_w] $float_n_w $float_l $float_n_nf fa vabn fb avss top
+    fet xmnc_l n $left [below -0.5 $cascode_n_w] $cascode_n_w $cascode_n_l $cascode_n_nf fb ncasc bot_l avss top
+    matched xmnb n $centre [below -0.5 $mirror_w] $mirror_w $mirror_l \
+        [string repeat ABBA [expr {$mirror_units / 2}]] {A {bot_l fb} B {bot_r fb}} avss avss top
+    fet xmnc_r n $right [below -0.5 $cascode_n_w] $cascode_n_w $cascode_n_l $cascode_n_nf gn ncasc bot_r avss top
+
+    # cascode row over the nmos cascodes, the floating pmos on the left
+    set y [above $cascode_top $cascode_p_w]
+    fet xmpc_l p $left $y $cascode_p_w $cascode_p_l $cascode_p_nf fa pcasc top_l avdd top
+    fet xmpc_r p $right $y $cascode_p_w $cascode_p_l $cascode_p_nf gp pcasc top_r avdd top
+    set x [grid [expr {$left - [half_width $cascode_p_l $cascode_p_nf] - 3.0 - [half_width $float_l $float_p_nf]}]]
+    fet xmpf_l p $x [above $cascode_top $float_p_w] $float_p_w $float_l $float_p_nf fb vabp fa fa
+
+    # top sources to the upper channel
+    set middle [expr {2 * $source_units + 1}]
+    foreach k [list [expr {$middle - 1}] [expr {$middle + 1}]] {riser xmpt top_l strap [column xmpt $k] $track(top_l)}
+    foreach k [list [expr {$middle - 3}] [expr {$middle + 3}]] {riser xmpt top_r strap [column xmpt $k] $track(top_r)}
+    foreach f {1 -2} {riser xmpt pbias gate [finger xmpt $f] $track(pbias)}
+    foreach k [list [expr {$middle - 8}] $middle [expr {$middle + 8}]] {
+        riser xmpt avdd strap [column xmpt $k] $track(avdd)
+        tap xmpt avdd ring_bottom [column xmpt $k]
+    }
+
+    # cascodes: sources and gates up, drains down
+    foreach device {xmpc_l xmpc_r} source {top_l top_r} drain {fa gp} gate_finger {3 -4} ring_column {1 -2} {
+        set middle [expr {$cascode_p_nf / 2}]
+        foreach k [list [expr {$middle - 1}] [expr {$middle + 1}]] {riser $device $source strap [column $device $k] $track($source)}
+        foreach k [list [expr {$middle - 2}] [expr {$middle + 2}]] {riser $device $drain strap [column $device $k] $track($drain)}
+        riser $device pcasc gate [finger $device $gate_finger] $track(pcasc)
+        riser $device avdd ring_top [column $device $ring_column] $track(avdd)
+    }
+
+    # floating source
+    riser xmpf_l fb strap [column xmpf_l 0] $track(fb)
+    riser xmpf_l fa strap [column xmpf_l 3] $track(fa)
+    tap xmpf_l fa ring_bottom [column xmpf_l 3]
+    riser xmpf_l vabp gate [finger xmpf_l 4] $track(vabp)
+    riser xmnf_l fa strap [column xmnf_l 0] $track(fa)
+    riser xmnf_l fb strap [column xmnf_l 1] $track(fb)
+    riser xmnf_l vabn gate [outside xmnf_l right] $track(vabn)
+    riser xmnf_l avss ring_top [outside xmnf_l left] $track(avss)
+
+    # nmos cascodes
+    foreach device {xmnc_l xmnc_r} source {bot_l bot_r} drain {fb gn} gate_finger {1 -2} ring_column {-3 2} {
+        set middle [expr {$cascode_n_nf / 2}]
+        riser $device $drain strap [column $device $middle] $track($drain)
+        foreach k [list [expr {$middle - 1}] [expr {$middle + 1}]] {riser $device $source strap [column $device $k] $track($source)}
+        riser $device ncasc gate [finger $device $gate_finger] $track(ncasc)
+        riser $device avss ring_top [column $device $ring_column] $track(avss)
+    }
+
+    # bottom mirror
+    set middle [expr {2 * $mirror_units + 1}]
+    foreach k [list [expr {$middle - 1}] [expr {$middle + 1}]] {riser xmnb bot_l strap [column xmnb $k] $track(bot_l)}
+    foreach k [list [expr {$middle - 3}] [expr {$middle + 3}]] {riser xmnb bot_r strap [column xmnb $k] $track(bot_r)}
+    riser xmnb avss strap [column xmnb $middle] $track(avss)
+    tap xmnb avss ring_top [column xmnb $middle]
+    foreach f {1 -2} {riser xmnb fb gate [finger xmnb $f] $track(fb)}
+
+    tracks [concat $lower $upper]
+    foreach net {pbias pcasc ncasc vabp vabn top_l top_r bot_l bot_r gp gn} {
+        label_port $net m2 [lindex [lsort -real $::reach($net)] 0] $track($net)
+    }
+    label_port avdd m2 [lindex [lsort -real $::reach(avdd)] 0] $track(avdd) power
+    label_port avss m2 [lindex [lsort -real $::reach(avss)] 0] $track(avss) ground
+}
+
 # core
 
 proc draw_core {} {
@@ -727,7 +841,7 @@ proc draw_core {} {
 # blocks, then the core
 
 if {[catch {
-    foreach block {output classab bias input} {
+    foreach block {output classab bias input summing} {
         draw_$block
         save ocarail_$block
     }

@@ -31,5 +31,20 @@ let settle_rise = (last_high - 0.5005u) * 1e9
 let settle_fall = (last_low - 3.0005u) * 1e9
 echo "settle_ns = $&settle_rise"
 echo "settle_ns = $&settle_fall"
+
+* slew between 20 % and 80 % of each edge, from the plateaus around it
+meas tran start_low avg v(out) from=0.4u to=0.5u
+let rise_20 = start_low + 0.2 * (final_high - start_low)
+let rise_80 = start_low + 0.8 * (final_high - start_low)
+let fall_80 = final_low + 0.8 * (final_high - final_low)
+let fall_20 = final_low + 0.2 * (final_high - final_low)
+meas tran time_rise_20 when v(out)=$&rise_20 rise=1 from=0.5u to=3.0u
+meas tran time_rise_80 when v(out)=$&rise_80 rise=1 from=0.5u to=3.0u
+meas tran time_fall_80 when v(out)=$&fall_80 fall=1 from=3.0u to=5.5u
+meas tran time_fall_20 when v(out)=$&fall_20 fall=1 from=3.0u to=5.5u
+let slew_rise_vus = (rise_80 - rise_20) / (time_rise_80 - time_rise_20) / 1e6
+let slew_fall_vus = (fall_80 - fall_20) / (time_fall_20 - time_fall_80) / 1e6
+echo "slew_rise_vus = $&slew_rise_vus"
+echo "slew_fall_vus = $&slew_fall_vus"
 .endc
 .end

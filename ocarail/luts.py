@@ -371,8 +371,9 @@ def write_csv(tables, path, gm_ids=np.arange(4.0, 24.1, 2.0)):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-# headroom stacks at slow_cold: lengths and finger width assumed before sizing
+# headroom stacks: lengths and finger width assumed before sizing
 PAIR_LENGTH = 1.0
+CASCODE_LENGTH = 1.0
 OUTPUT_LENGTH = 0.5
 SOURCE_LENGTH = 2.0
 FINGER_WIDTH = 10.0
@@ -380,6 +381,8 @@ TAIL_DENSITY = 120e-6 / 120.0  # A/um, the NMOS tail of ocarail_core
 PAIR_VDS = 0.8
 SOURCE_VDS = 0.3
 HEADROOM_LIMIT = 2.8
+HEADROOM_CORNERS = ("slow_cold", "slow_hot", "fast_hot")
+SUMMING_STACK = "Top source and cascode vdsat"
 
 
 def diode_vgs(table, length, gm_id, vsb=0.0):
@@ -427,6 +430,13 @@ def headroom(nfet, pfet, gm_id):
         float(nfet.lookup("vdsat", OUTPUT_LENGTH, SOURCE_VDS, vsb=output_n, finger_width=FINGER_WIDTH, gm_id=gm_id)),
     )
     rows["Output gates and floating pair"] = output_p + output_n + floating_vdsat
+
+    # summing stage top, inside avdd - gp, cascode well at avdd
+    cascode_p = float(pfet.lookup("vdsat", CASCODE_LENGTH, SOURCE_VDS, vsb=source_p, finger_width=FINGER_WIDTH,
+                                  gm_id=gm_id))
+    rows["PMOS top source vdsat"] = source_p
+    rows["PMOS folding cascode vdsat, vbs at source vdsat"] = cascode_p
+    rows[SUMMING_STACK] = source_p + cascode_p
     return rows
 
 
@@ -434,23 +444,25 @@ SUMS = ("Input pairs overlap", "PMOS stack, own well", "PMOS stack, well at avdd
         "Output gates and floating pair")
 
 
-def headroom_report(nfet, pfet, gm_ids=(8.0, 10.0, 12.0, 15.0)):
+def does_not_fit(label, column):
+    """True where a stack of one column is taller than the room it is given."""
+    if label in SUMS:
+        return column[label] > HEADROOM_LIMIT
+    if label == SUMMING_STACK:
+        return column[label] > column["PMOS output vgs"]
+    return False
+
+
+def headroom_table(nfet, pfet, gm_ids=(8.0, 10.0, 12.0, 14.0)):
+    if (nfet.device, pfet.device) != ("nfet", "pfet"):
+        raise ValueError(f"headroom needs an nfet and a pfet table, not {nfet.device} and {pfet.device}")
+    if (nfet.process, nfet.temp) != (pfet.process, pfet.temp):
+        raise ValueError(f"nfet at {nfet.process} {nfet.temp:g} C against pfet at {pfet.process} {pfet.temp:g} C")
     columns = [headroom(nfet, pfet, gm_id) for gm_id in gm_ids]
     labels = list(columns[0])
     label_width = max(len(label) for label in labels) + 2
     rule = "=" * label_width + "  " + "  ".join("=" * 8 for _ in gm_ids)
     lines = [
-        "Headroom at slow_cold",
-        "=====================",
-        "",
-        f"The voltages below are read from the look-up tables at {nfet.process} and {nfet.temp:g} C, with each "
-        "source-to-body voltage taken at the real source voltage of the stack. Every device runs at the gm/ID "
-        f"of its column except the NMOS tail, which carries 120 uA in w=120 l=2. Pairs use l={PAIR_LENGTH:g}, "
-        f"output, replica and floating devices l={OUTPUT_LENGTH:g}, current sources l={SOURCE_LENGTH:g}, all "
-        f"with {FINGER_WIDTH:g} um fingers. Each sum must fit in {HEADROOM_LIMIT:g} V at 3.0 V, and a sum "
-        "marked with an asterisk does not. make luts writes this table into build/luts/ from the tables it has "
-        "just swept.",
-        "",
         rule,
         "Voltage (V)".ljust(label_width) + "  " + "  ".join(f"{gm_id:g} /V".rjust(8) for gm_id in gm_ids),
         rule,
@@ -458,11 +470,53 @@ def headroom_report(nfet, pfet, gm_ids=(8.0, 10.0, 12.0, 15.0)):
     for label in labels:
         cells = []
         for column in columns:
-            mark = "*" if label in SUMS and column[label] > HEADROOM_LIMIT else " "
+            mark = "*" if does_not_fit(label, column) else " "
             cells.append(f"{column[label]:.3f}{mark}".rjust(8))
         lines.append(label.ljust(label_width) + "  " + "  ".join(cells))
-    lines += [rule, ""]
+    lines.append(rule)
     return "\n".join(lines)
+
+
+def headroom_pairs(tables, corners=HEADROOM_CORNERS):
+    """The nfet and pfet table of each corner, by corner name."""
+    pairs = {}
+    for name in corners:
+        corner = kit.CORNERS[name]
+        found = {table.device: table for table in tables
+                 if table.process == corner["process"] and table.temp == corner["temp"]}
+        missing = [device for device in DEVICES if device not in found]
+        if missing:
+            raise ValueError(f"{name} needs {' and '.join(missing)} at {corner['process']} {corner['temp']:g} C, "
+                             "which was not swept")
+        pairs[name] = (found["nfet"], found["pfet"])
+    return pairs
+
+
+def headroom_report(pairs):
+    lines = [
+        ".. Written by make luts (python -m ocarail.luts) as build/luts/headroom.rst from the tables it has just",
+        "   swept. Change ocarail/luts.py and copy the new file here rather than editing this one.",
+        "",
+        "Headroom",
+        "========",
+        "",
+        "The stack voltages below are read from the look-up tables, with each source-to-body voltage taken at the "
+        "real source voltage of its device. Every device runs at the gm/ID of its column except the NMOS tail, "
+        f"which carries 120 uA in w=120 l=2. Pairs and folding cascodes use l={PAIR_LENGTH:g}, output, replica "
+        f"and floating devices l={OUTPUT_LENGTH:g}, current sources l={SOURCE_LENGTH:g}, all with "
+        f"{FINGER_WIDTH:g} um fingers.",
+        "",
+        f"Each stack must fit in {HEADROOM_LIMIT:g} V, which is the lowest supply of 3.0 V less 0.2 V of margin, "
+        "at every process and temperature. The top source and the folding cascode of the summing stage share "
+        "the room between avdd and gp, which is the vgs of the PMOS output device, so the sum of their vdsat "
+        "must stay below it. The output device is wide and runs at a higher gm/ID than the long top source, so "
+        "that comparison can also be read across columns. A value marked with an asterisk does not fit in its "
+        "own column.",
+    ]
+    for name, (nfet, pfet) in pairs.items():
+        title = f"{name} ({nfet.process}, {nfet.temp:g} C)"
+        lines += ["", title, "-" * len(title), "", headroom_table(nfet, pfet)]
+    return "\n".join(lines) + "\n"
 
 
 def summary(tables, length=1.0, vds=1.2, gm_id=12.0):
@@ -512,16 +566,14 @@ def main(argv=None):
         return 1
     print(summary(tables))
 
-    corner = kit.CORNERS["slow_cold"]
-    cold = {table.device: table for table in tables
-            if table.process == corner["process"] and table.temp == corner["temp"]}
-    if len(cold) == len(DEVICES):
-        report = headroom_report(cold["nfet"], cold["pfet"])
-        (Path(args.out) / "headroom_slow_cold.rst").write_text(report)
+    try:
+        report = headroom_report(headroom_pairs(tables))
+    except ValueError as error:
+        print(f"\nheadroom not written: {error}")
+    else:
+        (Path(args.out) / "headroom.rst").write_text(report)
         print()
         print(report)
-    else:
-        print("\nheadroom at slow_cold not written: its process and temperature were not swept")
     return 0
 
 

@@ -27,36 +27,38 @@ def ekv_gm_id(u):
     return 1.0 / (1.0 + np.exp(-u)) / np.logaddexp(0.0, u) / (SLOPE * THERMAL)
 
 
-def ekv_table(floor_at_low_vgs=False):
-    grid = luts.Grid(finger_widths=(5.0,), lengths=(1.0,), vsb=(0.0, 0.5, 1.0), vds=(0.5, 1.5), vgs_step=0.02, vgs_max=2.0)
+def ekv_table(floor_at_low_vgs=False, grid=None, device="nfet", process="tt", temp=25.0, threshold=THRESHOLD):
+    if grid is None:
+        grid = luts.Grid(finger_widths=(5.0,), lengths=(1.0,), vsb=(0.0, 0.5, 1.0), vds=(0.5, 1.5), vgs_step=0.02,
+                         vgs_max=2.0)
     axes = luts.grid_axes(grid)
     vgs = axes["vgs"]
-    width = 5.0 * grid.fingers
-    shape = (1, 1, 3, 2, len(vgs))
+    shape = (len(grid.finger_widths), len(grid.lengths), len(grid.vsb), len(grid.vds), len(vgs))
     data = {quantity: np.zeros(shape) for quantity in luts.QUANTITIES}
-    for k, vsb in enumerate(grid.vsb):
-        for n in range(2):
-            current = ekv_current(vgs, vsb, width)
-            u = (vgs - THRESHOLD - BODY * vsb) / (2 * SLOPE * THERMAL)
+    for i, finger_width in enumerate(grid.finger_widths):
+        width = finger_width * grid.fingers
+        for k, vsb in enumerate(grid.vsb):
+            u = (vgs - threshold - BODY * vsb) / (2 * SLOPE * THERMAL)
+            current = width * 1e-6 * np.logaddexp(0.0, u) ** 2
             gm = current * ekv_gm_id(u)
             if floor_at_low_vgs:
                 # leakage below the floor with a false high slope
                 current = np.where(vgs < 0.3, 1e-14, current)
                 gm = np.where(vgs < 0.3, 1e-9, gm)
-            data["id"][0, 0, k, n] = current
-            data["gm"][0, 0, k, n] = gm
-            data["gds"][0, 0, k, n] = current * EARLY
-            data["gmbs"][0, 0, k, n] = gm * BODY
-            data["vth"][0, 0, k, n] = THRESHOLD + BODY * vsb
-            data["vdsat"][0, 0, k, n] = 2.0 / ekv_gm_id(u)
-            data["cgg"][0, 0, k, n] = GATE
-            data["cgd"][0, 0, k, n] = GATE / 10
-    return luts.Table("nfet", "tt", 25.0, axes, data)
+            data["id"][i, :, k, :] = current
+            data["gm"][i, :, k, :] = gm
+            data["gds"][i, :, k, :] = current * EARLY
+            data["gmbs"][i, :, k, :] = gm * BODY
+            data["vth"][i, :, k, :] = threshold + BODY * vsb
+            data["vdsat"][i, :, k, :] = 2.0 / ekv_gm_id(u)
+            data["cgg"][i, :, k, :] = GATE
+            data["cgd"][i, :, k, :] = GATE / 10
+    return luts.Table(device, process, temp, axes, data)
 
 
-def expected_vgs(gm_id, vsb):
+def expected_vgs(gm_id, vsb, threshold=THRESHOLD):
     u = brentq(lambda u: ekv_gm_id(u) - gm_id, -20.0, 200.0)
-    return THRESHOLD + BODY * vsb + 2 * SLOPE * THERMAL * u
+    return threshold + BODY * vsb + 2 * SLOPE * THERMAL * u
 
 
 def test_junctions_of_two_and_three_fingers():
@@ -157,6 +159,81 @@ def test_table_round_trip(tmp_path):
     np.savez(path, **arrays)
     with pytest.raises(ValueError):
         luts.load("nfet", "tt", 25, tmp_path)
+
+
+HEADROOM_GRID = luts.Grid(finger_widths=(10.0,), lengths=(0.5, 1.0, 2.0), vsb=(0.0, 0.5, 1.0, 1.5, 2.0),
+                          vds=(0.1, 0.5, 1.0, 2.0), vgs_step=0.02, vgs_max=2.5)
+
+
+def headroom_tables(process="ss", temp=-40.0, threshold_p=THRESHOLD):
+    nfet = ekv_table(grid=HEADROOM_GRID, device="nfet", process=process, temp=temp)
+    pfet = ekv_table(grid=HEADROOM_GRID, device="pfet", process=process, temp=temp, threshold=threshold_p)
+    return nfet, pfet
+
+
+def table_row(text, label):
+    rows = [line for line in text.splitlines() if line.startswith(label + "  ")]
+    assert len(rows) == 1, text
+    return rows[0][len(label):].split()
+
+
+def test_summing_stack_against_output_vgs():
+    rows = luts.headroom(*headroom_tables(), gm_id=10.0)
+    assert rows["PMOS top source vdsat"] == pytest.approx(0.2, abs=2e-3)
+    assert rows["PMOS folding cascode vdsat, vbs at source vdsat"] == pytest.approx(0.2, abs=2e-3)
+    assert rows[luts.SUMMING_STACK] == pytest.approx(0.4, abs=4e-3)
+    assert rows["PMOS output vgs"] == pytest.approx(expected_vgs(10.0, 0.0), abs=2e-3)
+    assert rows["PMOS stack, well at avdd"] == pytest.approx(
+        expected_vgs(10.0, 0.0) + expected_vgs(10.0, expected_vgs(10.0, 0.0)) + 0.2, abs=6e-3
+    )
+
+
+def test_summing_stack_marked_only_where_it_does_not_fit():
+    # a low PMOS threshold leaves less room under gp than the two vdsat need
+    roomy = luts.headroom_table(*headroom_tables())
+    cramped = luts.headroom_table(*headroom_tables(threshold_p=0.1))
+    assert not any(cell.endswith("*") for cell in table_row(roomy, luts.SUMMING_STACK))
+    assert all(cell.endswith("*") for cell in table_row(cramped, luts.SUMMING_STACK))
+    assert float(table_row(cramped, "PMOS output vgs")[0]) < float(table_row(cramped, luts.SUMMING_STACK)[0].rstrip("*"))
+    assert not any(cell.endswith("*") for cell in table_row(cramped, "PMOS output vgs"))
+
+    column = {luts.SUMMING_STACK: 0.5, "PMOS output vgs": 0.6}
+    assert not luts.does_not_fit(luts.SUMMING_STACK, column)
+    column = {luts.SUMMING_STACK: 0.6, "PMOS output vgs": 0.5}
+    assert luts.does_not_fit(luts.SUMMING_STACK, column)
+    assert luts.does_not_fit("NMOS stack", {"NMOS stack": luts.HEADROOM_LIMIT + 0.01})
+    assert not luts.does_not_fit("NMOS stack", {"NMOS stack": luts.HEADROOM_LIMIT - 0.01})
+
+
+def test_headroom_report_at_each_corner():
+    tables = []
+    for name in luts.HEADROOM_CORNERS:
+        corner = kit.CORNERS[name]
+        tables += headroom_tables(corner["process"], float(corner["temp"]))
+    pairs = luts.headroom_pairs(tables)
+    assert list(pairs) == ["slow_cold", "slow_hot", "fast_hot"]
+    assert [(pair[0].process, pair[0].temp, pair[1].device) for pair in pairs.values()] == [
+        ("ss", -40.0, "pfet"), ("ss", 85.0, "pfet"), ("ff", 85.0, "pfet")
+    ]
+    report = luts.headroom_report(pairs)
+    assert report.startswith(".. Written by make luts")
+    for title in ("slow_cold (ss, -40 C)", "slow_hot (ss, 85 C)", "fast_hot (ff, 85 C)"):
+        assert f"\n{title}\n{'-' * len(title)}\n" in report
+    assert report.count(luts.SUMMING_STACK + "  ") == 3
+
+
+def test_headroom_needs_every_corner_and_both_devices():
+    tables = list(headroom_tables("ss", -40.0)) + list(headroom_tables("ss", 85.0))
+    with pytest.raises(ValueError, match="fast_hot"):
+        luts.headroom_pairs(tables)
+    with pytest.raises(ValueError, match="pfet"):
+        luts.headroom_pairs([table for table in tables if table.device == "nfet"], corners=("slow_cold",))
+
+    nfet, pfet = headroom_tables()
+    with pytest.raises(ValueError):
+        luts.headroom_table(pfet, nfet)
+    with pytest.raises(ValueError):
+        luts.headroom_table(nfet, headroom_tables("ff", 85.0)[1])
 
 
 def write_raw(path, names, values, points=None, data=None):

@@ -7,20 +7,20 @@ xmnref nrefd nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8
 * pmos diode, low-voltage cascode
 * the sink has no cascode, so that pbias never waits for ncasc, which waits for pbias
 xmnp pbias nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8 pd=11.16 ps=11.16     $ 10 uA copy of the reference
-xmppc pbias pcasc pd2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=9.28 as=9.28 pd=17.16 ps=17.16   $ cascode, density of the summing cascodes
-xmpref pd2 pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16   $ 1/16 of a summing top source
+xmppc pbias pcasc pd2 avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=13.92 as=13.92 pd=25.16 ps=25.16   $ cascode, density of the summing cascodes at 100 uA
+xmpref pd2 pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=13.92 as=13.92 pd=25.16 ps=25.16   $ one finger of a summing top source, 1/16
 
 * ncasc: bottom nodes near 0.5 V
-xmpnc ncasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16  $ 10 uA, the pbias reference copied
+xmpnc ncasc pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=13.92 as=13.92 pd=25.16 ps=25.16  $ 10 uA, the pbias reference copied
 xmnnc ncasc ncasc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.58 as=0.58 pd=2.16 ps=2.16     $ narrow diode, vgs of a cascode plus the mirror's headroom
 
 * pcasc: top nodes near avdd - 0.5 V
 xmnpcs pcasc nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5.8 as=5.8 pd=11.16 ps=11.16  $ 10 uA
-xmppcd pcasc pcasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=2 ad=0.928 as=0.928 pd=2.76 ps=2.76  $ narrow diode, vsg of a cascode plus the source's headroom
+xmppcd pcasc pcasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=2 ad=1.392 as=1.392 pd=3.56 ps=3.56  $ narrow diode, leaves the top sources about 0.45 V
 
 * vswitch: handover of the input pairs
-xmpvs vswitch pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=6 ad=9.28 as=9.28 pd=17.16 ps=17.16 $ 10 uA
-xmnvs vswitch vswitch avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1.7 l=2 ad=0.986 as=0.986 pd=2.86 ps=2.86 $ tracks the nmos threshold, about 0.3 V above a switch vgs
+xmpvs vswitch pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=13.92 as=13.92 pd=25.16 ps=25.16 $ 10 uA
+xmnvs vswitch vswitch avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=1.392 as=1.392 pd=3.56 ps=3.56 $ tracks the nmos threshold, handover near 1.22 V at tt
 
 * wire load estimate
 cw1 nrefd avss 2f

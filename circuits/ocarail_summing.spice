@@ -1,12 +1,12 @@
 .subckt ocarail_summing avdd avss pbias pcasc ncasc vabp vabn top_l top_r bot_l bot_r gp gn
 
-* top sources, long and in strong inversion so that their mismatch refers to little input offset
-xmpt_l top_l pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=256 l=6 nf=8 ad=74.24 as=92.8 pd=4.64 ps=69.8   $ 160 uA: whole tail, dac and branch minimum
-xmpt_r top_r pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=256 l=6 nf=8 ad=74.24 as=92.8 pd=4.64 ps=69.8   $ matches xmpt_l
+* top sources
+xmpt_l top_l pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=384 l=4 nf=16 ad=111.4 as=125.3 pd=9.28 ps=58.44   $ 160 uA at 0.31 V of vdsat, whole tail, dac and branch minimum
+xmpt_r top_r pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=384 l=4 nf=16 ad=111.4 as=125.3 pd=9.28 ps=58.44   $ matches xmpt_l
 
 * folding cascodes
-xmpc_l fa pcasc top_l avdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=52.2 pd=9.28 ps=30.44   $ up to 160 uA at 0.2 V of vdsat
-xmpc_r gp pcasc top_r avdd sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=16 ad=46.4 as=52.2 pd=9.28 ps=30.44   $ matches xmpc_l
+xmpc_l fa pcasc top_l avdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=16 ad=69.6 as=78.3 pd=9.28 ps=40.44   $ 100 uA at 0.16 V of vdsat, fits under gp at fast_hot
+xmpc_r gp pcasc top_r avdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=16 ad=69.6 as=78.3 pd=9.28 ps=40.44   $ matches xmpc_l
 
 * floating source, copy of the class-ab pair
 xmnf_l fa vabn fb avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=11.6 pd=1.16 ps=22.32   $ same size and gate as xmnab, so fa and fb sit at the voltages of gp and gn
@@ -17,8 +17,8 @@ xmnc_l fb ncasc bot_l avss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=12 ad=34.8 
 xmnc_r gn ncasc bot_r avss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=12 ad=34.8 as=40.6 pd=6.96 ps=28.12   $ matches xmnc_l
 
 * bottom mirror, low-voltage cascode
-xmnb_l bot_l fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=23.2 as=29 pd=4.64 ps=25.8   $ 160 um2, about 0.2 V of vdsat at 215 uA, mirror pole near 150 MHz
-xmnb_r bot_r fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=8 ad=23.2 as=29 pd=4.64 ps=25.8   $ matches xmnb_l
+xmnb_l bot_l fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=8 ad=11.6 as=14.5 pd=4.64 ps=15.8   $ short, so the mirror pole sits well above the phase crossing
+xmnb_r bot_r fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=8 ad=11.6 as=14.5 pd=4.64 ps=15.8   $ matches xmnb_l
 
 * wire load estimate
 cw1 top_l avss 30f

@@ -61,11 +61,9 @@ xpo ngate pgate avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1
 
 * unit gate line
 * A unit at the tail's current density would be narrower than the kit allows, so the units
-* get a gate line of their own. The 5 uA runs into 21 units wired as a diode, which sets
-* 1/21 of it (0.24 uA) in every unit, and the 63 switched units carry 15 uA, 1/8 of the tail.
+* get a gate line of their own. The 5 uA runs into 16 units wired as a diode, which sets
+* 1/16 of it (0.31 uA) in every unit, and the 63 switched units carry 19.7 uA, 1/6 of the tail.
 xdiode16 ngate ngate avss ocarail_trim_units16
-xdiode4 ngate ngate avss ocarail_trim_units4
-xdiode1 ngate ngate avss ocarail_trim_unit
 
 * weighted sources
 xsrc5 tail5 ngate avss ocarail_trim_units32

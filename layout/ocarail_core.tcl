@@ -305,15 +305,20 @@ proc riser {device net kind x y {to_layer m2} {layer m3}} {
     wire $layer $x $pin_y $x $y
     vias $x $y $to_layer $layer
     lappend ::reach($net) $x
+    lappend ::spans [list $x [expr {min($pin_y, $y)}] [expr {max($pin_y, $y)}] $net]
 }
 
-# channel tracks on m2, each from the first riser of its net to the last
+# channel tracks on m2, each from the first riser of its net to the last;
+# the block's tracks and risers are kept for the wiring of the core
 proc tracks {names} {
     upvar 1 track track
+    set block [cellname list self]
     foreach net $names {
         set xs [lsort -real $::reach($net)]
         wire m2 [lindex $xs 0] $track($net) [lindex $xs end] $track($net)
+        set ::track_of($block,$net) [list $track($net) [lindex $xs 0] [lindex $xs end]]
     }
+    set ::risers($block) $::spans
 }
 
 # joins a riser of the same net that crosses a pin bar
@@ -352,6 +357,7 @@ proc new_cell {name} {
     array unset ::pin
     array unset ::device
     array unset ::reach
+    set ::spans {}
 }
 
 # output stage
@@ -830,12 +836,97 @@ proc draw_summing {} {
 }
 
 # core
+# blocks stacked from the output stage up to the input pairs; every net between
+# blocks is a vertical m4 line dropped onto the blocks' m2 tracks
+
+proc place_block {block x y} {
+    box 0 0 0 0
+    getcell $block child 0 0 parent [grid $x]um [grid $y]um
+    identify x[string range $block 8 end]
+    set ::offset($block) [list $x $y]
+}
+
+# a via stack from a block's track up to m4 at x, the track stretched to x
+proc drop {block net x} {
+    lassign $::offset($block) dx dy
+    lassign $::track_of($block,$net) y x1 x2
+    set y [expr {$y + $dy}]
+    set x1 [expr {$x1 + $dx}]
+    set x2 [expr {$x2 + $dx}]
+    if {$x < $x1 || $x > $x2} {
+        wire m2 [expr {min($x, $x1)}] $y [expr {max($x, $x2)}] $y
+    }
+    foreach span $::risers($block) {
+        lassign $span riser_x y1 y2 other
+        if {($other ne $net || abs($riser_x + $dx - $x) > 0.01) && abs($riser_x + $dx - $x) < 0.9 && $y1 + $dy - 0.3 <= $y && $y <= $y2 + $dy + 0.3} {
+            error "$net at x $x meets the $other riser of $block"
+        }
+    }
+    vias $x $y m2 m4
+    return $y
+}
+
+proc line {net x width blocks} {
+    set ys {}
+    foreach block $blocks {
+        lappend ys [drop ocarail_$block $net $x]
+    }
+    set ys [lsort -real $ys]
+    wire m4 $x [lindex $ys 0] $x [lindex $ys end] $width
+    set ::line_y($net) [list $x [lindex $ys 0] [lindex $ys end]]
+}
 
 proc draw_core {} {
     new_cell ocarail_core
-    box 0um 0um 0um 0um
-    getcell ocarail_output
-    identify xoutput
+    place_block ocarail_output 74 6.3
+    place_block ocarail_bias 20 58.1
+    place_block ocarail_classab 62 58.1
+    place_block ocarail_summing 0 110.9
+    place_block ocarail_input 0 187.7
+
+    # loop nets from the summing stage through the class-ab control to the output stage
+    line gp 77.0 0.4 {output classab summing}
+    line gn 78.8 0.4 {output classab summing}
+    line vabp 83.0 0.4 {classab summing}
+    line pbias 84.8 0.4 {classab summing}
+    line vabn 86.8 0.4 {classab summing}
+    line nbias 93.5 0.4 {classab input}
+
+    # bias lines
+    line nbias 29.0 0.4 {bias input}
+    line pbias 31.5 0.4 {bias summing}
+    line ncasc 33.9 0.4 {bias summing}
+    line pcasc 36.0 0.4 {bias summing}
+    line vswitch 38.0 0.4 {bias input}
+
+    # folding nodes
+    line top_l 5.5 0.4 {summing input}
+    line top_r 9.7 0.4 {summing input}
+    line bot_l 11.9 0.4 {summing input}
+    line bot_r 15.0 0.4 {summing input}
+
+    # supplies
+    line avdd 48.6 1.0 {output bias summing input}
+    line avdd 64.0 1.0 {output classab summing input}
+    line avss 89.5 1.0 {output classab summing input}
+    line avss 43.0 1.0 {bias summing input}
+
+    # ports
+    set input_y [lindex $::offset(ocarail_input) 1]
+    foreach net {inp inn} {
+        lassign $::track_of(ocarail_input,$net) y x1
+        label_port $net m2 $x1 [expr {$y + $input_y}]
+    }
+    lassign $::offset(ocarail_output) dx dy
+    label_port out m2 $dx [expr {[lindex $::track_of(ocarail_output,out) 0] + $dy}]
+    foreach {net port} {nbias ibias top_r trim_up top_l trim_dn} {
+        lassign $::line_y($net) x y1 y2
+        label_port $port m4 $x $y2
+    }
+    lassign $::line_y(avdd) x y1 y2
+    label_port avdd m4 $x $y2 power
+    lassign $::line_y(avss) x y1 y2
+    label_port avss m4 $x $y2 ground
 }
 
 # blocks, then the core

@@ -1,5 +1,6 @@
 loop gain of the buffer, broken at inn, over the input common mode
 .include ../circuits/ocarail.spice
+.include ../circuits/ocarail_trim.spice
 .include ../circuits/ocarail_output.spice
 .include fixture.spice
 

@@ -17,12 +17,10 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-set width(li) 0.17
 set width(m1) 0.3
 set width(m2) 0.4
 set width(m3) 0.4
 set width(m4) 0.4
-set width(m5) 1.6
 
 # a straight wire from point to point, square ends that cover the end points
 proc wire {layer x1 y1 x2 y2 {size 0}} {
@@ -32,7 +30,7 @@ proc wire {layer x1 y1 x2 y2 {size 0}} {
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# cut sizes are the kit's smallest, the kit's procedures add the enclosures
+# smallest cut of each via, with the enclosures that the kit's procedures paint
 proc cut {lower x y} {
     set half [dict get {li 0.085 m1 0.13 m2 0.14 m3 0.16 m4 0.59} $lower]
     box [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
@@ -93,12 +91,6 @@ proc pin_y {device net {kind ""}} {
     return [lindex [pin $device $net $kind] 1]
 }
 
-# a point along a pin bar, 0 at its left end and 1 at its right end
-proc pin_x {device net fraction {kind ""}} {
-    lassign [pin $device $net $kind] layer y x1 x2
-    return [grid [expr {$x1 + $fraction * ($x2 - $x1)}]]
-}
-
 proc frame {device key} {
     return [dict get $::device($device) $key]
 }
@@ -127,7 +119,7 @@ proc half_width {l nf} {
     return [expr {($nf * ($l + 0.29) + 1.34) / 2.0}]
 }
 
-# next centre along a row: cursor is the x where the next ring may start
+# next centre along a row, cursor being the x where the next ring may start
 proc slot {cursor_var l nf {gap 3.0}} {
     upvar 1 $cursor_var cursor
     set half [half_width $l $nf]
@@ -151,6 +143,9 @@ proc below {bottom w} {
 proc mos {name type x y w l columns gates body {gate_side bottom}} {
     set nf [llength $gates]
     if {[llength $columns] != $nf + 1} {error "$name: $nf fingers need [expr {$nf + 1}] columns"}
+
+    # offsets of the poly contacts and the guard ring are the generator's own
+    # geometry for g5v0d10v5 devices, read from its drawing procedure
     if {$type eq "n"} {
         set generator sky130_fd_pr__nfet_g5v0d10v5
         set pad_offset 0.275
@@ -277,7 +272,7 @@ proc resistor {name x y l r0 r1 sub} {
     dict set ::device($name) y $y
 }
 
-# mim capacitor: top plate on m4 over the cap, bottom plate reached on m3 at the
+# mim capacitor, top plate on m4 over the cap, bottom plate reached on m3 at the
 # via3 strip along one side (the right one, or the left one when flipped)
 proc capacitor {name x y w l top bottom {flip 0}} {
     place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $w l $l] $flip
@@ -291,7 +286,6 @@ proc capacitor {name x y w l top bottom {flip 0}} {
     dict set ::device($name) plate_x $plate_x
     dict set ::device($name) strip_x $strip_x
     dict set ::device($name) top_y [expr {$y + $l / 2.0 + 0.2}]
-    dict set ::device($name) bottom_y [expr {$y - $l / 2.0 - 0.2}]
 }
 
 # from a pin bar at x (the bar is stretched to x when short of it), a wire on
@@ -308,8 +302,8 @@ proc riser {device net kind x y {to_layer m2} {layer m3}} {
     lappend ::spans [list $x [expr {min($pin_y, $y)}] [expr {max($pin_y, $y)}] $net]
 }
 
-# channel tracks on m2, each from the first riser of its net to the last;
-# the block's tracks and risers are kept for the wiring of the core
+# channel tracks on m2, each from the first riser of its net to the last,
+# kept with the block's risers for the wiring of the core
 proc tracks {names} {
     upvar 1 track track
     set block [cellname list self]
@@ -836,8 +830,8 @@ proc draw_summing {} {
 }
 
 # core
-# blocks stacked from the output stage up to the input pairs; every net between
-# blocks is a vertical m4 line dropped onto the blocks' m2 tracks
+# blocks stacked from the output stage up to the input pairs, every net between
+# blocks on a vertical m4 line dropped onto the blocks' m2 tracks
 
 proc place_block {block x y} {
     box 0 0 0 0

@@ -44,7 +44,7 @@ The folding nodes top_l and top_r are the drains of the NMOS pair and of the sin
 Supplies
 --------
 
-avdd and avss are m4 lines 1 um wide that run from the output stage to the input block and drop onto every avdd and avss track on their way. avdd has two lines (x 48.6 and 64.0) and avss two (x 43.0 and 89.5), so that every block is reached by at least one of each. In a block, avdd is the track nearest the PMOS row and avss the track nearest the NMOS row, and the source straps and guard rings reach them through their own risers. The risers of a PMOS source strap also contact the guard ring where they cross it.
+avdd and avss are m4 lines 1 um wide that run from the output stage to the input block and drop onto every avdd and avss track on their way. avdd has two lines (x 48.6 and 63.7) and avss two (x 43.0 and 89.5), so that every block is reached by at least one of each. In a block, avdd is the track nearest the PMOS row and avss the track nearest the NMOS row, and the source straps and guard rings reach them through their own risers. A riser from a source strap on the supply also contacts the guard ring where it crosses it.
 
 Matching
 --------
@@ -72,7 +72,7 @@ The core's ports are labelled once each in the top cell. Block cells label their
 =========  =====  ==============================================
 Port       Layer  Place
 =========  =====  ==============================================
-avdd       m4     top of the avdd line at x 64.0
+avdd       m4     top of the avdd line at x 63.7
 avss       m4     top of the avss line at x 43.0
 inp, inn   m2     left end of the input block's tracks
 out        m2     middle of the output stage's out track

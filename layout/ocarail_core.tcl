@@ -114,6 +114,17 @@ proc outside {device side} {
     return [grid [expr {$side eq "left" ? $x - $reach : $x + $reach}]]
 }
 
+# count stripes spread evenly along nf fingers, even ones (drains) or odd ones (sources)
+proc spread {nf count parity} {
+    set stripes {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set k [expr {round(double($nf) * $i / ($count + 1))}]
+        if {$k % 2 != $parity} {incr k [expr {$k < $nf / 2.0 ? 1 : -1}]}
+        lappend stripes $k
+    }
+    return $stripes
+}
+
 # half the width of a device to its ring's centre line
 proc half_width {l nf} {
     return [expr {($nf * ($l + 0.29) + 1.34) / 2.0}]
@@ -387,14 +398,14 @@ proc draw_output {} {
     capacitor xccn $cc_x $cc_y $cc_w $cc_l ccn out 1
 
     # output devices, drains and sources spread along the pair
-    foreach k {10 20 30 40 50} {riser xmpo out strap [column xmpo $k] $track(out)}
-    foreach k {5 15 25 35 45 55} {
+    foreach k [spread $pmos_nf 5 0] {riser xmpo out strap [column xmpo $k] $track(out)}
+    foreach k [spread $pmos_nf 6 1] {
         riser xmpo avdd strap [column xmpo $k] $track(avdd)
         tap xmpo avdd ring_bottom [column xmpo $k]
     }
     foreach f {2 -3} {riser xmpo gp gate [finger xmpo $f] $track(gp)}
-    foreach k {6 14 16 24} {riser xmno out strap [column xmno $k] $track(out)}
-    foreach k {3 11 19 27} {
+    foreach k [spread $nmos_nf 4 0] {riser xmno out strap [column xmno $k] $track(out)}
+    foreach k [spread $nmos_nf 4 1] {
         riser xmno avss strap [column xmno $k] $track(avss)
         tap xmno avss ring_top [column xmno $k]
     }
@@ -901,7 +912,7 @@ proc draw_core {} {
 
     # supplies
     line avdd 48.6 1.0 {output bias summing input}
-    line avdd 64.0 1.0 {output classab summing input}
+    line avdd 63.73 1.0 {output classab summing input}
     line avss 89.5 1.0 {output classab summing input}
     line avss 43.0 1.0 {bias summing input}
 

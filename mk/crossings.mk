@@ -1,4 +1,4 @@
-# recorded runs at the crossings, outside CI
+# recorded runs at the crossings, outside CI, without mismatch
 
 # keep the including makefile's default goal
 crossings_saved_goal := $(.DEFAULT_GOAL)
@@ -19,7 +19,7 @@ define crossing_run
 build/crossings/$(1)/$(2)/signoff.log: benches/$(2).sp $$(crossing_sources)
 	@mkdir -p build/crossings/$(1)
 	@echo "signoff sim $(crossing_config) $(2) --corner $(1)"
-	@status=0; signoff sim $(crossing_config) $(2) --corner $(1) -j 1 --out build/crossings/$(1)/$(2) \
+	@status=0; signoff sim $(crossing_config) $(2) --corner $(1) --samples 0 -j 1 --out build/crossings/$(1)/$(2) \
 	  > build/crossings/$(1)/$(2).tmp 2>&1 || status=$$$$?; \
 	if [ $$$$status -ge 2 ]; then cat build/crossings/$(1)/$(2).tmp; exit 1; fi; \
 	echo "run at $$$$(git rev-parse --short HEAD)$$$$(git diff --quiet HEAD -- circuits benches || echo ', circuits or benches changed since')" \

@@ -21,6 +21,6 @@ sim:
 luts:
 	$(PYTHON) -m ocarail.luts --out build/luts
 
-size pex model datasheet:
+size model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -11,7 +11,7 @@ xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
 
-vin in 0 {vdd/2}
+vin in 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 rin in inp 50
 
 xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
@@ -28,35 +28,18 @@ let iref_ua = reference_current * 1e6
 echo "iq_ma = $&iq_ma"
 echo "iref_ua = $&iref_ua"
 
-* Above mid-supply avdd feeds the load through the output PMOS, so the load current
-* (through vmid) is taken out of the supply current wherever it flows out of out.
-meas tran load_current avg i(vmid) from=8u to=10u
-let iq_cm_ma = (-(avdd_current + dvdd_current) - load_current * (load_current gt 0)) * 1000
-let cm_v = @vin[dc]
-echo "iq_cm_v = $&cm_v"
-echo "iq_cm_ma = $&iq_cm_ma"
-set largest = "$&iq_cm_ma"
-destroy
-
-* both ends of the common mode
+* quiescent current over the common mode, with the load resistor lifted
+* The input ramps slowly over the whole common-mode range, so the ramp adds well
+* under 1 uA through the load capacitor.
+alter @r.xload.rload[resistance] = 1e12
 let vsup = @vdd[dc]
-let k = 0
-while k lt 2
-  let level = 0.3 + k * (vsup - 0.6)
-  alter vin dc = $&level
-  tran 10n 10u
-  meas tran avdd_current avg i(vdd) from=8u to=10u
-  meas tran dvdd_current avg i(vdv) from=8u to=10u
-  meas tran load_current avg i(vmid) from=8u to=10u
-  let iq_cm_ma = (-(avdd_current + dvdd_current) - load_current * (load_current gt 0)) * 1000
-  echo "iq_cm_v = $&level"
-  echo "iq_cm_ma = $&iq_cm_ma"
-  if iq_cm_ma gt $largest
-    set largest = "$&iq_cm_ma"
-  end
-  destroy
-  let k = k + 1
-end
-echo "iq_cm_max_ma = $largest"
+let low = 0.15
+let high = vsup - 0.15
+alter @vin[pwl] = [ 0 $&low 10u $&low 70u $&high ]
+tran 20n 70u
+let supply = -(i(vdd) + i(vdv))
+meas tran iq_cm_peak max supply from=10u to=70u
+let iq_cm_max_ma = iq_cm_peak * 1000
+echo "iq_cm_max_ma = $&iq_cm_max_ma"
 .endc
 .end

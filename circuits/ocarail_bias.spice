@@ -21,13 +21,4 @@ xmppcd pcasc pcasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=2 ad=1.392 as=
 * vswitch: handover of the input pairs
 xmpvs vswitch pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=13.92 as=13.92 pd=25.16 ps=25.16 $ 10 uA
 xmnvs vswitch vswitch avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=1.392 as=1.392 pd=3.56 ps=3.56 $ tracks the nmos threshold, handover near 1.22 V at tt
-
-* wire load estimate
-cw1 nrefd avss 2f
-cw3 pd2 avss 2f
-cw4 ncasc avss 20f
-cw5 pcasc avss 20f
-cw6 vswitch avss 10f
-cw7 pbias avss 20f
-cw8 nbias avss 20f
 .ends

@@ -7,16 +7,10 @@ xmpab gn vabp gp gp sky130_fd_pr__pfet_g5v0d10v5 w=60 l=1 nf=6 ad=17.4 as=23.2 p
 * nmos stack, sets the nmos output current
 xmpsn vabn pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4 nf=2 ad=10.44 as=20.88 pd=1.16 ps=38.32   $ 15 uA, 1.5 copies of the pbias reference
 xmnsab vabn vabn sn avss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=1 ad=4.06 as=4.06 pd=8.16 ps=8.16          $ floating nmos at a third of its current
-xmnsno sn sn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=5.6 l=0.5 ad=3.248 as=3.248 pd=6.76 ps=6.76       $ output nmos at 1/54, about 900 uA at tt
+xmnsno sn sn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=6.25 l=0.5 ad=3.625 as=3.625 pd=7.41 ps=7.41       $ output nmos at 1/48, about 820 uA at tt
 
 * pmos stack, sets the pmos output current
 xmnsp vabp nbias avss avss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=2 ad=8.7 as=8.7 pd=16.16 ps=16.16       $ 15 uA, 1.5 copies of the reference
 xmpsab vabp vabp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=21 l=1 nf=2 ad=6.09 as=12.18 pd=1.16 ps=23.32    $ floating pmos at a third of its current, own well
-xmpspo sp sp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=16.8 l=0.5 nf=3 ad=6.496 as=6.496 pd=7.92 ps=7.92  $ output pmos at 1/54
-
-* wire load estimate
-cw1 vabn avss 20f
-cw2 vabp avss 20f
-cw3 sn avss 5f
-cw4 sp avss 5f
+xmpspo sp sp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=18.75 l=0.5 nf=3 ad=7.25 as=7.25 pd=8.57 ps=8.57  $ output pmos at 1/48
 .ends

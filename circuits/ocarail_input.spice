@@ -21,10 +21,4 @@ xmnk_r top_r skd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 nf=6 ad=17.4 as
 * pmos pair in its own well, active from the bottom rail to the handover
 xmp1 bot_r inp tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=12 ad=69.6 as=81.2 pd=6.96 ps=48.12   $ gm equal to the nmos pair at 60 uA
 xmp2 bot_l inn tailp tailp sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=12 ad=69.6 as=81.2 pd=6.96 ps=48.12   $ matches xmp1
-
-* wire load estimate
-cw1 tailn avss 20f
-cw2 tailp avss 30f
-cw3 swd avss 20f
-cw4 skd avss 10f
 .ends

@@ -1,7 +1,7 @@
 .subckt ocarail_output avdd avss gp gn out
 
 * common-source pair
-xmpo out gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=261 as=269.7 pd=34.8 ps=65.96   $ about 12 mS at 900 uA, for p2 above twice the highest ugb
+xmpo out gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=900 l=0.5 nf=60 ad=261 as=269.7 pd=34.8 ps=65.96   $ about 11 mS at 820 uA, for p2 above twice the highest ugb
 xmno out gn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=30 ad=87 as=92.8 pd=17.4 ps=38.56      $ matches the pmos gm, sinks 0.33 mA at 0.15 V from avss
 
 * miller compensation with nulling resistors
@@ -9,9 +9,4 @@ xrzp gp ccp avss sky130_fd_pr__res_high_po_1p41 l=1.5                           
 xccp ccp out sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ 1.6 pF, half the miller capacitance, sets ugb with the pair's gm
 xrzn gn ccn avss sky130_fd_pr__res_high_po_1p41 l=1.5                                   $ as xrzp
 xccn ccn out sky130_fd_pr__cap_mim_m3_1 w=28 l=28                                        $ as xccp
-
-* wire load estimate
-cw1 ccp avss 5f
-cw2 ccn avss 5f
-cw3 out avss 50f
 .ends

@@ -19,14 +19,4 @@ xmnc_r gn ncasc bot_r avss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=1 nf=12 ad=34.8 
 * bottom mirror, low-voltage cascode
 xmnb_l bot_l fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=8 ad=11.6 as=14.5 pd=4.64 ps=15.8   $ short, so the mirror pole sits well above the phase crossing
 xmnb_r bot_r fb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=8 ad=11.6 as=14.5 pd=4.64 ps=15.8   $ matches xmnb_l
-
-* wire load estimate
-cw1 top_l avss 30f
-cw2 top_r avss 30f
-cw3 fa avss 20f
-cw4 fb avss 30f
-cw5 bot_l avss 30f
-cw6 bot_r avss 30f
-cw7 gp avss 20f
-cw8 gn avss 20f
 .ends

@@ -449,14 +449,14 @@ proc draw_classab {} {
     set source_n_l 4
     set stack_n_float_w 7
     set stack_n_float_l 1
-    set stack_n_out_w 5.6
+    set stack_n_out_w 6.25
     set stack_n_out_l 0.5
     set source_p_w 15
     set source_p_l 2
     set stack_p_float_w 10.5
     set stack_p_float_nf 2
     set stack_p_float_l 1
-    set stack_p_out_w 5.6
+    set stack_p_out_w 6.25
     set stack_p_out_nf 3
     set stack_p_out_l 0.5
 

@@ -18,7 +18,7 @@ pex: layout
 	    signoff sim $(CONFIG) $$bench --corner $(CORNER) $$flag --out build/pex/$$bench.$$netlist \
 	      > build/pex/$$bench.$$netlist.log 2>&1 || { tail -n 20 build/pex/$$bench.$$netlist.log; exit 1; }; \
 	    grep -E '$(pex_rows)' build/pex/$$bench.$$netlist.log; \
-	    grep -E '^$$bench ' build/pex/$$bench.$$netlist.log | grep -oE '(slew_rise_vus|slew_fall_vus|gm_db)=[^,]*' || true; \
+	    grep -E "^$$bench " build/pex/$$bench.$$netlist.log | grep -oE '(slew_rise_vus|slew_fall_vus|gm_db)=[^,]*' || true; \
 	  done; \
 	done
 

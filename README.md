@@ -99,5 +99,5 @@ Other targets:
 | benches/ | ngspice decks, the shared reference and load fixture, and the trim command bench. |
 | ocarail/ | Python: kit headers, look-up tables, the production trim procedure and its ngspice tester. |
 | signoff/ | The sign-off configuration, the locked limits and the pending list. |
-| doc/ | Design review, headroom at slow_cold, trim DAC, and notes on design failures. |
+| doc/ | Design review, headroom at slow_cold, slow_hot and fast_hot, trim DAC, and notes on design failures. |
 | tests/ | pytest tests and their cases. |

@@ -10,7 +10,7 @@ CROSSING_JOBS = 3
 
 crossing_config = crossings/ocarail.toml
 crossing_sources = $(crossing_config) signoff/ocarail.toml signoff/ocarail.limits.toml \
-  $(wildcard circuits/*.spice) benches/fixture.spice mk/crossings.mk
+  $(wildcard circuits/*.spice) benches/fixture.spice build/layout/ocarail_core.gds mk/crossings.mk
 crossing_logs = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench)/signoff.log))
 
 # A missed row is a result and is kept. Only a run that signoff could not judge
@@ -22,7 +22,7 @@ build/crossings/$(1)/$(2)/signoff.log: benches/$(2).sp $$(crossing_sources)
 	@status=0; signoff sim $(crossing_config) $(2) --corner $(1) --samples 0 -j 1 --out build/crossings/$(1)/$(2) \
 	  > build/crossings/$(1)/$(2).tmp 2>&1 || status=$$$$?; \
 	if [ $$$$status -ge 2 ]; then cat build/crossings/$(1)/$(2).tmp; exit 1; fi; \
-	echo "run at $$$$(git rev-parse --short HEAD)$$$$(git diff --quiet HEAD -- circuits benches || echo ', circuits or benches changed since')" \
+	echo "run at $$$$(git rev-parse --short HEAD)$$$$(git diff --quiet HEAD -- circuits benches layout || echo ', circuits, benches or layout changed since')" \
 	  >> build/crossings/$(1)/$(2).tmp; \
 	mv build/crossings/$(1)/$(2).tmp $$@
 endef

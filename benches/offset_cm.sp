@@ -18,7 +18,7 @@ xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
 .control
 set num_threads=1
 let vstop = @vdd[dc] - 0.15
-dc vin 0.15 $&vstop 0.01
+dc vin 0.15 $&vstop 0.02
 let offset = v(out) - v(inp)
 meas dc offset_max max offset
 meas dc offset_min min offset

@@ -48,7 +48,7 @@ build/trim_shifter/%/run.log: benches/trim_shifter.sp $(trim_sources)
 trim-dac: $(trim_dac_logs)
 	@for log in $(trim_dac_logs); do \
 	  echo "== $$log"; \
-	  grep -E '^(i_(up|dn|total)_(code|avdd)|lsb_ua|unit_ua|dnl_carry32|dnl_max|inl_max|leak_|i_dvdd|i_avdd|trim_up_min|i_up_change|tail5_code63|unit_|ngate|nbias_v)' $$log; \
+	  grep -E '^(i_(up|dn|total)_(code|avdd)|lsb_ua|unit_ua|dnl_carry32|dnl_max|inl_max|leak_|i_dvdd|i_avdd|trim_up_min|i_up_change|tail5_code|unit_|ngate|nbias_v)' $$log; \
 	done
 
 trim-shifter: $(trim_shifter_logs)

@@ -33,6 +33,8 @@ The figures below come from one run of `make crossings` on commit cd7bca3. The c
 
 Every row was met at every crossing. The lowest phase margin is 65.2 deg (ss_m40_3v0_low), against the 55 deg of the pm row, and the lowest gain margin is 10.2 dB (ff_m40_3v6_high), which no row judges. The lowest unity-gain bandwidth is 25.0 MHz (ff_85_3v6_high). The supply current over the common mode reaches 1.63 mA at ff_85_3v6_high and 1.62 mA at fs_85_3v6, above the 1.6 mA of the iq row, which is taken at mid-supply only.
 
+Before the core was drawn, the same run on the schematic with junction areas and estimated wire loads (commit cbf52e1, output replicas still at 1/54) also met every row, with a lowest phase margin of 65.8 deg (ss_m40_3v0_low), a lowest gain margin of 10.2 dB (ff_m40_3v6_high) and a lowest unity-gain bandwidth of 25.6 MHz (ff_85_3v6_high). Those are the figures that the schematic had to hold, at least 60 deg and 10 dB, before drawing.
+
 ===============  ==========  ================================================================================================  =========
 Crossing         Bench       Figures                                                                                           Netlist
 ===============  ==========  ================================================================================================  =========

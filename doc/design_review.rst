@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation. Each finding below is listed with the case that fails, its severity, the fix as built, and the run that covers it. Runs named as `signoff sim signoff/ocarail.toml BENCH --corner CORNER` can be repeated from the project root.
+The plan was reviewed before any design work by reading and hand calculation. Each finding below is listed with the case that fails, its severity, the fix as built, and the run that covers it. The first cut was reviewed again from its netlists and waveforms, with short simulations at the worst corners (R3). The repair of R3-6 and R3-7 was then reviewed afresh from the specification and the changed circuits alone, with simulations of its own at the corners and crossings (R4). Runs named as `signoff sim signoff/ocarail.toml BENCH --corner CORNER` can be repeated from the project root.
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +20,17 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR2
      - At fast_cold with both pairs on, the unity-gain bandwidth reaches 65 to 82 MHz while p2, with the output gates' capacitance counted, is 80 to 94 MHz, so the margin falls to about 50 degrees.
      - blocking
-     - The current switch hands the tail from one pair to the other, so the total tail current is constant. The output quiescent current is about 700 uA at tt, and both nulling resistors (about 1.5 kOhm) place their zero near p2. On the schematic the highest bandwidth is 62.9 MHz (fast_cold) and the lowest phase margin 62.3 degrees (fast_hot).
+     - The current switch hands the tail from one pair to the other, so the total tail current is constant. The output quiescent current is about 820 uA at tt, and both nulling resistors (about 620 Ohm) place their zero above p2 (R3-1). On the schematic the highest bandwidth is 62.9 MHz (fast_cold) and the lowest phase margin 62.3 degrees (fast_hot).
      - loop bench at fast_cold and fast_hot over the whole common-mode grid (pm row). The `make size` pre-screen is not built yet.
    * - DR3
      - At slow_hot with the common mode at a rail and cap high, 0.3 mS into 2.5 pF gives 18 to 21 MHz.
      - serious
-     - The pairs run at about 0.55 mS each at slow_hot, with 2.5 pF of Miller capacitance in total, which gives at least 24.5 MHz on the schematic. A first cut with 3.6 pF missed (doc/failures/core_ugb_slow_hot.rst).
+     - The pairs run at l=1, with 3.2 pF of Miller capacitance in total, which gives at least 25.6 MHz on the schematic at every corner and crossing. A first cut with 3.6 pF missed (doc/failures/core_ugb_slow_hot.rst).
      - loop bench at slow_hot and slow_cold (ugb row).
    * - DR4
      - The reach is the DAC current over the pairs' gm, and gm/ID rises about 20 % in the cold, so a reach of 18 mV at typical falls to 14 to 15 mV at -40 C.
      - serious
-     - The DAC current is 1/8 of the tail current (15 uA at tt), which gives about 24 mV each way at tt and 19 mV at slow_cold.
+     - The DAC current is 1/6 of the tail current (19.7 uA at tt), which gives about 22 mV each way at tt and 18 mV at slow_cold. At 1/8 of the tail the reach fell to 13.5 mV in the cold once the pairs were shortened (failure note: Trim reach short after the pairs were shortened).
      - trim_range bench at every corner (trim_range row).
    * - DR5
      - Keeping a bit while the offset stays below zero can end one code short, with a residual of a whole LSB, and 0.8 LSB of DNL at the MSB carry makes a pass bound of one nominal LSB reject good parts.
@@ -40,12 +40,12 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - DR6
      - With 5 kOhm to mid-supply and the input at 0.15 V or 3.15 V, the gain at each end falls near 60 dB, and the follower error sums to about 3 mV against the 2 mV limit.
      - serious
-     - The output devices are wide (w=900 and w=300 at l=0.5). The gain at the ends of the range is at least 71 dB at four corners but 62.4 dB at fast_hot, below the plan's 66 dB, and the offset change over the range is still at most 0.61 mV (fast_hot) against the 2 mV limit.
+     - The output devices are wide (w=900 and w=300 at l=0.5), and the folding cascodes keep their headroom at the hot corners (R3-6). The gain is at least 74.8 dB over the whole range at every corner and crossing on the schematic, and the offset change over the range is below 0.07 mV there.
      - loop bench prints gain_cm_db at every common mode, offset_cm bench at every corner (offset_cm row).
    * - DR7
      - On the falling edge of the settle step one pair takes its whole tail from a top node while the other pushes its tail into the opposite bottom node, so a bottom cascode would need a negative current.
      - serious
-     - Each top source carries 160 uA, more than the tail (120 uA) and the DAC (15 uA) together. Both edges are simulated.
+     - Each top source carries 167 uA, more than the tail (120 uA) and the DAC (19.7 uA) together. Both edges are simulated.
      - settle bench prints both edges at every corner (settle row).
    * - DR8
      - At slow_cold a floating PMOS with its well at avdd gains about 0.3 V of threshold, and the PMOS class-AB stack needs about 3.06 V.
@@ -65,5 +65,65 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - R2-2
      - With 1100 um2 per summing-mirror device for its share of the offset budget, the mirror pole falls near 48 MHz and costs 16 to 19 degrees.
      - serious
-     - The bottom mirror devices are 160 um2 each (w=80 l=2), and the pair's gm of 0.66 mS at tt keeps their share of the untrimmed offset near 1 mV. The mirror pole is about 146 MHz at tt (0.78 mS into about 0.85 pF), and the untrimmed offset is at most 3.6 mV on 40 samples.
+     - The bottom mirror devices were 160 um2 each (w=80 l=2) in the first cut, with the mirror pole near 146 MHz at tt. They are now w=40 l=1, which lifts the pole for the gain margin (R3-1) and raises the untrimmed offset to at most 4.9 mV on 40 samples at tt, well inside the trim reach.
      - loop bench at every corner (pm row), trim bench (offset_untrimmed row).
+   * - R3-1
+     - ss at -40 C and 3.0 V with res and cap low: the first cut kept only 59.5 deg of phase margin on the schematic, before the layout's capacitance on gp, gn and the folding nodes. Once the folding stage was mended, the gain margin at the handover was 4.7 dB to 8.5 dB.
+     - serious
+     - Nulling resistors of about 620 Ohm put their zero above p2, pairs at l=1 flatten the gm sum over the handover, the output runs at about 820 uA, the bottom mirror is w=40 l=1 and the Miller capacitors are 1.6 pF each (failure note: Gain margin short at the handover). On the schematic the lowest figures over the five corners and eleven crossings are 65.8 deg and 10.2 dB. On the extracted core the lowest figures are 68.4 deg (fast_cold) over the five corners and 65.2 deg over the crossings and 10.8 dB (fast_cold) and 10.2 dB.
+     - loop bench at the corners (pm row in both configurations) and at the crossings (`make crossings`, Crossings document).
+   * - R3-2
+     - fast_hot at the handover (1.22 V): the loop phase crossed -180 deg at 126 MHz with 9.3 dB of gain margin, and the bench did not print it.
+     - serious
+     - The loop bench prints gm_db and phase_cross_mhz at every common mode. At fast_hot the lowest gain margin is 12.2 dB on the extracted core.
+     - loop bench at every corner (a reported figure).
+   * - R3-3
+     - slow_hot settle step: the falling edge slews about 3.5 times slower than the rising one, with a pause near 1.05 V while the tail hands over.
+     - minor
+     - The settle bench prints slew_rise_vus and slew_fall_vus (20 % to 80 % of each edge). With the larger Miller capacitors they are 40.9 V/us and 20.3 V/us at tt, and settling is at most 132.4 ns (slow_hot, extracted core).
+     - settle bench at every corner (settle row).
+   * - R3-4
+     - Only the level shifter's crossing had a recorded run.
+     - serious
+     - Each block's shortest bench (loop, settle, offset_cm, trim_range, buffer, iq) runs at eleven crossings with `make crossings`, and the Crossings document records the figures. Every row was met there, on the schematic before drawing and on the extracted core after.
+     - `make crossings`, outside CI.
+   * - R3-5
+     - The nulling resistors were res_high_po at w=2, which the kit's generator cannot draw, so LVS would have compared different devices.
+     - serious
+     - Both are res_high_po_1p41 l=1.5, drawn by the kit's generator and named as Magic extracts them (failure note: Nulling resistor that the kit cannot draw).
+     - LVS of the drawn core (signoff/ocarail_core.toml), loop bench (pm row).
+   * - R3-6
+     - fast_hot, PMOS pair serving: the folding cascodes sat in triode, and the open-loop gain fell to 62.4 dB at 0.15 V (59.5 dB at fs, 85 C, 3.6 V).
+     - serious
+     - Top sources w=384 l=4 at 0.31 V of Vdsat with the pbias reference family at l=4, cascodes w=240 l=1, and a wider pcasc diode (failure note: Folding cascodes in triode at the hot corners). The headroom table covers slow_cold, slow_hot and fast_hot with the summing stack. The project's own row gain_span (at least 72 dB from 0.3 V to VDD - 0.3 V) holds at every corner.
+     - loop bench (gain and gain_span rows), headroom table from `make luts`.
+   * - R3-7
+     - tt, common mode 0.3 V: the output's quiescent current fell from 703 uA to about 200 uA, because nothing replaced the NMOS pair's draw on the top nodes when the PMOS pair served.
+     - serious
+     - Sinks on top_l and top_r carry half of the switched tail each (failure note: Output quiescent current lost below the handover). The loop bench prints the output currents at every common mode, and the smaller one is at least 443 uA (slow_cold, extracted core). The iq bench prints the supply current over the whole common mode with the load resistor lifted, iq_cm_max_ma, beside the iq row: 1.488 mA at tt.
+     - loop and iq benches.
+   * - R3-8
+     - ss at 85 C and 3.0 V: the PMOS pair held 19 % of the gm at mid-supply, and on one of 40 samples the trimmed offset moved 0.524 mV from 3.3 V to 3.0 V, over the project's own 0.5 mV row.
+     - minor
+     - The handover moved down to about 1.22 V at tt (vswitch diode w=2.4), so the PMOS pair holds 3 % of the tail at mid-supply at ss, 85 C, 3.0 V. On the schematic at 473990c, the trim bench on 40 samples gave a supply shift of at most 0.067 mV with the ss models, 0.036 mV with ff and 0.041 mV with tt (`signoff sim signoff/ocarail.toml trim --corner slow_hot`, and fast_hot, tt).
+     - trim bench (trim_supply_shift row at tt in CI), recorded runs at ss and ff.
+   * - R3-9
+     - The 0.1 V common-mode grid stepped over the handover's phase-margin minimum.
+     - minor
+     - The loop bench reads vswitch from an operating point and steps by 0.02 V or less over vswitch - 0.3 V to vswitch + 0.3 V.
+     - loop bench.
+   * - R4-1
+     - tt, 3.3 V, no load resistor, DC sweep of the common mode: after the R3-6 and R3-7 repairs the supply current peaked at 1.613 mA near 0.9 V, over the 1.6 mA of the iq row, which is taken at mid-supply only.
+     - serious
+     - The output replicas went from 1/54 to 1/48 of the output devices, which brings the output to about 820 uA at tt. The unloaded peak over the common mode is then 1.488 mA at tt, and 1.27 mA at mid-supply (extracted core). The row is set at tt only. At the fast hot crossing (ff, 85 C, 3.6 V) the unloaded peak reaches 1.63 mA (Crossings document).
+     - iq bench (iq row and iq_cm_max_ma).
+   * - R4-2
+     - sf at -40 C and 3.0 V, common mode 0.15 V: the NMOS tail keeps only 32 mV above its Vdsat while the PMOS pair serves, and its current falls by 10 %, since the lower vswitch lowers tailn.
+     - minor
+     - None. The tail stays saturated at every corner and crossing, and the ugb row at the low end of the range is met with room (at least 25.6 MHz). Raising vswitch again would undo R3-8.
+     - loop bench at the corners and crossings (ugb row).
+   * - R4-3
+     - tt, mid-supply, .noise at 1 MHz: 17.0 nV/rtHz against the stretch row's 15 nV/rtHz (15.65 nV/rtHz in the first cut). The shortened bottom mirror is the largest contributor, then the input pair.
+     - minor
+     - None. The noise row is a stretch row, and a longer mirror costs the gain margin of R3-1.
+     - noise bench at every corner (noise row, printed).

@@ -2,7 +2,7 @@
 
 ocarail is a rail-to-rail class-AB buffer, a hard macro for a SKY130 microcontroller. It drives the SAR ADC sampling capacitor and the DAC output pin from the 3.0 V to 3.6 V analog supply over -40 C to 85 C, with at least 20 MHz of unity-gain bandwidth into 10 pF parallel with 5 kOhm. Its offset is trimmed once at production test by a 6-bit code.
 
-Complementary NMOS and PMOS input pairs share one tail current through a current switch, which hands the tail to the PMOS pair below a handover common mode (vswitch, about 1.3 V at tt) and to the NMOS pair above it. Both pairs fold into a cascoded summing stage. A Monticelli floating class-AB pair sets the quiescent current of the common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A binary-weighted current DAC, mirrored from the NMOS tail's gate line, trims the offset by sinking current from the summing stage's top nodes.
+Complementary NMOS and PMOS input pairs share one tail current through a current switch, which hands the tail to the PMOS pair below a handover common mode (vswitch, about 1.22 V at tt) and to the NMOS pair above it. Both pairs fold into a cascoded summing stage, and while the PMOS pair serves, two sinks fed from the switched tail draw from the top nodes what the NMOS pair would, so the summing branches carry the same current at every common mode. A Monticelli floating class-AB pair sets the quiescent current of the common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A binary-weighted current DAC, mirrored from the NMOS tail's gate line, trims the offset by sinking current from the summing stage's top nodes.
 
 ```
             ibias (10 uA)                  dvdd  trim5..0
@@ -37,39 +37,51 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
 
 ## Results
 
-The figures come from the run of .ci/run in a fresh clone of this revision (`signoff run signoff/ocarail.toml`, verdict SIGNOFF OPEN). Every figure is simulated on the schematic netlist of ocarail_core and ocarail_trim, with junction areas and estimated wire loads, since no layout is drawn yet. The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
+The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` on commit RUNCOMMIT, the run that .ci/run makes in a fresh clone (verdicts SIGNOFF OPEN and SIGNOFF PASS). ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
 
 | Row | Limit | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
-| Unity-gain bandwidth, lowest over the common mode | at least 20 MHz | 24.5 MHz | loop | slow_hot | schematic |
-| Phase margin, lowest over the common mode | at least 55 deg | 62.3 deg | loop | fast_hot | schematic |
-| Open-loop DC gain at mid-supply | at least 72 dB | 89.7 dB | loop | fast_hot | schematic |
-| Settling of 0.3 V to 2.7 V and back to 1 mV at 3.0 V | at most 200 ns | 114.6 ns | settle | slow_hot | schematic |
-| Offset after trim, -40 C to 85 C, 3.0 V to 3.6 V, 40 samples | at most 2.5 mV | 0.90 mV | trim | tt, 85 C | schematic |
-| Trim reach from code 32, each direction | at least 15 mV | 18.8 mV | trim_range | slow_cold | schematic |
-| Systematic offset change over 0.15 V to VDD - 0.15 V | at most 2 mV | 0.61 mV | offset_cm | fast_hot | schematic |
-| Quiescent current with bias and trim DAC, 3.3 V | at most 1.6 mA | 1.118 mA | iq | tt | schematic |
-| Whole buffer after power-up, settled error | at most 2.5 mV | 0.35 mV | buffer | slow_hot | schematic |
-| Whole buffer over the full staircase, settled error | at most 2.5 mV | 0.34 mV | buffer_sweep | tt | schematic |
-| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.21 us | buffer | fast_hot | schematic |
-| Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.36 mV | trim | tt, 85 C | schematic |
+| Unity-gain bandwidth, lowest over the common mode | at least 20 MHz | 24.95 MHz | loop | slow_hot | extracted core |
+| Phase margin, lowest over the common mode | at least 55 deg | 68.4 deg | loop | fast_cold | extracted core |
+| Phase margin in the core's own configuration | at least 55 deg | 68.4 deg | loop | fast_cold | extracted core |
+| Open-loop DC gain at mid-supply | at least 72 dB | 95.3 dB | loop | fast_hot | extracted core |
+| Open-loop gain from 0.3 V to VDD - 0.3 V (own row) | at least 72 dB | 86.6 dB | loop | fast_hot | extracted core |
+| Settling of 0.3 V to 2.7 V and back to 1 mV at 3.0 V | at most 200 ns | 132.4 ns | settle | slow_hot | extracted core |
+| Offset after trim, -40 C to 85 C, 3.0 V to 3.6 V, 40 samples | at most 2.5 mV | 1.20 mV | trim | tt, 85 C | extracted core |
+| Trim reach from code 32, each direction | at least 15 mV | 17.70 mV | trim_range | fast_cold | extracted core |
+| Systematic offset change over 0.15 V to VDD - 0.15 V | at most 2 mV | 0.066 mV | offset_cm | fast_hot | extracted core |
+| Quiescent current with bias and trim DAC, 3.3 V, mid-supply | at most 1.6 mA | 1.267 mA | iq | tt | extracted core |
+| Whole buffer after power-up, settled error | at most 2.5 mV | 0.38 mV | buffer | slow_hot | extracted core |
+| Whole buffer over the full staircase, settled error | at most 2.5 mV | 0.33 mV | buffer_sweep | tt | extracted core |
+| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.20 us | buffer | tt | extracted core |
+| Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.058 mV | trim | tt, 85 C | extracted core |
 | 0.1 % settling time, model against transistors | within 15 % | not measured, the model is not built | model | | |
-| Input noise at 1 MHz (stretch) | at most 15 nV/rtHz | 18.1 nV/rtHz, missed | noise | fast_hot | schematic |
+| Input noise at 1 MHz (stretch) | at most 15 nV/rtHz | 19.0 nV/rtHz, missed | noise | slow_hot | extracted core |
 | THD at 100 kHz, 2 Vpp (stretch) | below -70 dBc | not measured, the model is not built | model | | |
 
 Reported figures of the same run:
 
 | Figure | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|
-| Untrimmed offset at 25 C, 40 samples | 0.01 mV to 3.58 mV | trim | tt | schematic |
-| Residual right after the trim at 25 C, 40 samples | 0.002 mV to 0.37 mV | trim | tt | schematic |
-| Spread of the offset change over common mode, one sigma of 40 samples | 0.63 mV | offset_cm | tt | schematic |
-| Reference current into ibias | 10.23 uA | iq | tt | schematic |
-| Input noise at 1 MHz | 15.6 nV/rtHz | noise | tt | schematic |
-| Unity-gain bandwidth, highest over the common mode | 62.9 MHz | loop | fast_cold | schematic |
-| Open-loop gain at the ends of the common-mode range, lowest | 62.4 dB | loop | fast_hot | schematic |
+| Untrimmed offset at 25 C, 40 samples | 0.36 mV to 5.36 mV | trim | tt | extracted core |
+| Residual right after the trim at 25 C, 40 samples | 0.006 mV to 0.33 mV | trim | tt | extracted core |
+| Spread of the offset change over common mode, one sigma of 40 samples | 1.28 mV | offset_cm | tt | extracted core |
+| Unity-gain bandwidth, highest over the common mode | 62.4 MHz | loop | fast_cold | extracted core |
+| Gain margin, lowest over the common mode | 10.8 dB | loop | fast_cold | extracted core |
+| Smaller output-device current with the load, lowest over the common mode | 443 uA | loop | slow_cold | extracted core |
+| Supply current over the common mode, load resistor lifted, highest | 1.488 mA | iq | tt | extracted core |
+| Slew rate of the step, rising and falling | 35.6 V/us and 19.0 V/us | settle | slow_hot, slow_cold | extracted core |
+| Input noise at 1 MHz | 16.6 nV/rtHz | noise | tt | extracted core |
+| Core area | 33,361 um2 (148.5 um by 224.7 um) | | | layout |
+| Core wiring capacitance | 2,856 fF | | | extracted core |
 
-The ugb and pm rows are met on the schematic only. The specification judges them on the extracted core, which is not drawn yet (signoff/pending).
+The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of gain margin at every corner and at eleven crossings of process, supply, temperature and passives (the Crossings document, which also gives the same runs on the extracted core). The noise stretch row is missed and listed in signoff/pending with its reason.
+
+## Layout
+
+The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`).
+
+![ocarail_core layout](doc/ocarail_core_layout.png)
 
 ## Running
 
@@ -79,17 +91,23 @@ The sign-off is `signoff`, which the project needs installed (it is not part of 
 |---|---|
 | `make signoff` | The main job: runs every bench at the corners and mismatch samples of the specification (`signoff run signoff/ocarail.toml`), prints the results table and the verdict, then the pending list. |
 | `make test` | The unit tests of the trim procedure, its simulation tester and the look-up tables (pytest). |
+| `make layout` | Draws ocarail_core from layout/ocarail_core.tcl into build/layout/ocarail_core.gds. |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
-| `make luts` | Sweeps both devices at the processes of the corners and at -40 C, 25 C and 85 C, and writes gm/ID, intrinsic gain, fT and current density into build/luts/. |
+| `make luts` | Sweeps both devices at the processes of the corners and at -40 C, 25 C and 85 C, and writes gm/ID, intrinsic gain, fT and current density into build/luts/, with the headroom tables. |
+| `make pex CORNER=fast_hot` | Extracts the core (`signoff extract`) and runs the loop and settle benches on the extracted core and on the schematic, printing ugb, pm, gain, gain margin, settling and slew of both side by side. |
+| `make layout-picture` | Writes doc/ocarail_core_layout.png from the built GDS. |
+| `make crossings` | The shortest benches at eleven crossings outside the five corners, recorded in doc/crossings.rst. It runs outside CI. |
 | `make trim SEED=7` | Runs the production trim on one mismatch sample at tt, 25 C, and prints the chosen code and the residual. |
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |
 | `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
 
-`make size`, `make layout`, `make pex`, `make model` and `make datasheet` are not built yet and fail with a message. .ci/run installs the Python packages (numpy, scipy, matplotlib, pytest), builds the look-up tables, runs `make test` and the whole sign-off, and prints signoff/pending.
+`make size`, `make model` and `make datasheet` are not built yet and fail with a message. .ci/run installs the Python packages (numpy, scipy, matplotlib, pytest), builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), and prints signoff/pending. On 8 cores it took CITIME.
+
+The analog configuration plants one fault, tests/faults/pair_unit_swapped.patch, which wires one unit of the NMOS input pair to the other side, and LVS must catch it.
 
 ## Layout of the repository
 
@@ -98,6 +116,8 @@ Other targets:
 | circuits/ | Hand-written SPICE, one block a file: ocarail_bias, ocarail_input, ocarail_summing, ocarail_classab, ocarail_output, ocarail_core, ocarail_trim and the top cell ocarail. |
 | benches/ | ngspice decks, the shared reference and load fixture, and the trim command bench. |
 | ocarail/ | Python: kit headers, look-up tables, the production trim procedure and its ngspice tester. |
-| signoff/ | The sign-off configuration, the locked limits and the pending list. |
+| layout/ | The Magic script of the drawn core and the script of its picture. |
+| signoff/ | The sign-off configurations, the locked limits and the pending list. |
+| crossings/ | The configuration of the crossing runs, outside CI. |
 | doc/ | Design review, headroom at slow_cold, slow_hot and fast_hot, trim DAC, and notes on design failures. |
-| tests/ | pytest tests and their cases. |
+| tests/ | pytest tests and their cases, and the planted fault's patch. |

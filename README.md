@@ -37,7 +37,7 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
 
 ## Results
 
-The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` on commit RUNCOMMIT, the run that .ci/run makes in a fresh clone (verdicts SIGNOFF OPEN and SIGNOFF PASS). ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
+The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the run of .ci/run in a fresh clone of commit ef84de1, whose circuits, layout and benches this revision keeps (verdicts SIGNOFF OPEN and SIGNOFF PASS). ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
 
 | Row | Limit | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Reported figures of the same run:
 | Slew rate of the step, rising and falling | 35.6 V/us and 19.0 V/us | settle | slow_hot, slow_cold | extracted core |
 | Input noise at 1 MHz | 16.6 nV/rtHz | noise | tt | extracted core |
 | Core area | 33,361 um2 (148.5 um by 224.7 um) | | | layout |
-| Core wiring capacitance | 2,856 fF | | | extracted core |
+| Core wiring capacitance | 2,857 fF | | | extracted core |
 
 The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of gain margin at every corner and at eleven crossings of process, supply, temperature and passives (the Crossings document, which also gives the same runs on the extracted core). The noise stretch row is missed and listed in signoff/pending with its reason.
 
@@ -98,14 +98,14 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make luts` | Sweeps both devices at the processes of the corners and at -40 C, 25 C and 85 C, and writes gm/ID, intrinsic gain, fT and current density into build/luts/, with the headroom tables. |
-| `make pex CORNER=fast_hot` | Extracts the core (`signoff extract`) and runs the loop and settle benches on the extracted core and on the schematic, printing ugb, pm, gain, gain margin, settling and slew of both side by side. |
+| `make pex CORNER=fast_hot` | Extracts the core (`signoff extract`) and runs the loop and settle benches on the extracted core and on the schematic (which holds no wire loads since the core was drawn), printing ugb, pm, gain, gain margin, settling and slew of both side by side. |
 | `make layout-picture` | Writes doc/ocarail_core_layout.png from the built GDS. |
 | `make crossings` | The shortest benches at eleven crossings outside the five corners, recorded in doc/crossings.rst. It runs outside CI. |
 | `make trim SEED=7` | Runs the production trim on one mismatch sample at tt, 25 C, and prints the chosen code and the residual. |
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |
 | `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
 
-`make size`, `make model` and `make datasheet` are not built yet and fail with a message. .ci/run installs the Python packages (numpy, scipy, matplotlib, pytest), builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), and prints signoff/pending. On 8 cores it took CITIME.
+`make size`, `make model` and `make datasheet` are not built yet and fail with a message. .ci/run installs the Python packages (numpy, scipy, matplotlib, pytest), builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), and prints signoff/pending. On 8 cores it took 28 min 31 s in a fresh clone with an empty HOME, most of it in the models configuration (about 23 min), whose every operating point of the extracted core needs ngspice's gmin stepping. A machine with 2 cores can be expected to take roughly four times as long.
 
 The analog configuration plants one fault, tests/faults/pair_unit_swapped.patch, which wires one unit of the NMOS input pair to the other side, and LVS must catch it.
 

@@ -18,7 +18,7 @@ xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
 
 .control
 set num_threads=1
-save i(vdd) i(vdv) i(vref) i(vmid)
+save i(vdd) i(vdv) i(vref)
 tran 10n 10u
 meas tran avdd_current avg i(vdd) from=8u to=10u
 meas tran dvdd_current avg i(vdv) from=8u to=10u

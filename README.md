@@ -37,7 +37,7 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
 
 ## Results
 
-The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the run of .ci/run in a fresh clone of commit ef84de1, whose circuits, layout and benches this revision keeps (verdicts SIGNOFF OPEN and SIGNOFF PASS). ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
+The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the runs of .ci/run in fresh clones of commits ef84de1 and 69d7c24, which gave the same figures and whose circuits and layout this revision keeps (verdicts SIGNOFF OPEN and SIGNOFF PASS). ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
 
 | Row | Limit | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Other targets:
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |
 | `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
 
-`make size`, `make model` and `make datasheet` are not built yet and fail with a message. .ci/run installs the Python packages (numpy, scipy, matplotlib, pytest), builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), and prints signoff/pending. On 8 cores it took 28 min 31 s in a fresh clone with an empty HOME, most of it in the models configuration (about 23 min), whose every operating point of the extracted core needs ngspice's gmin stepping. A machine with 2 cores can be expected to take roughly four times as long.
+`make size`, `make model` and `make datasheet` are not built yet and fail with a message. .ci/run installs the Python packages (numpy, scipy, matplotlib, pytest), builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), and prints signoff/pending. On 8 cores it took 28 min 31 s and 30 min 41 s in fresh clones with an empty HOME, most of it in the models configuration (about 23 min), whose every operating point of the extracted core needs ngspice's gmin stepping. A machine with 2 cores can be expected to take roughly four times as long.
 
 The analog configuration plants one fault, tests/faults/pair_unit_swapped.patch, which wires one unit of the NMOS input pair to the other side, and LVS must catch it.
 

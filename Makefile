@@ -20,7 +20,3 @@ sim:
 
 luts:
 	$(PYTHON) -m ocarail.luts --out build/luts
-
-size model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1

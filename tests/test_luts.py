@@ -342,7 +342,7 @@ def test_gate_capacitance_against_ac(swept, tmp_path):
         ".end",
     ])
     (tmp_path / "gate.sp").write_text(deck + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=tmp_path, capture_output=True, text=True)
     printed = re.findall(r"=\s*([-+0-9.eE]+)", result.stdout)
     assert result.returncode == 0 and printed, result.stdout + result.stderr
@@ -350,7 +350,7 @@ def test_gate_capacitance_against_ac(swept, tmp_path):
 
 
 def test_failing_model_check_stops_the_sweep(tmp_path):
-    # the kit's pfet_g5v0d10v5 fails ngspice's parameter check with 1.8 um fingers at l=0.5
-    grid = luts.Grid(finger_widths=(1.8,), lengths=(0.5,), vsb=(0.0,), vds=(1.2,), vgs_step=0.1, vgs_max=1.0)
+    # the kit holds no pfet_g5v0d10v5 model bin below l=0.5, so the netlist does not load
+    grid = luts.Grid(finger_widths=(1.8,), lengths=(0.2,), vsb=(0.0,), vds=(1.2,), vgs_step=0.1, vgs_max=1.0)
     with pytest.raises(RuntimeError):
         luts.characterise("pfet", "tt", 25, tmp_path, grid)

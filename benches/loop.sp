@@ -34,6 +34,8 @@ xcopy copy_avdd copy_avss copy_gp copy_gn copy_out ocarail_output
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let vsup = @vdd[dc]
 
 * handover window around the current switch's reference
@@ -98,6 +100,7 @@ while vcmk le last + tolerance
   echo "gain_cm_db = $&gain_low"
   if abs(vcmk - vsup / 2) lt tolerance
     echo "gain_db = $&gain_low"
+    wrdata curve_loop.txt loopmag loopphase
   end
   if vcmk ge span_low - tolerance & vcmk le span_high + tolerance
     echo "gain_span_db = $&gain_low"

@@ -21,5 +21,13 @@ noise v(out) vin lin 1 1meg 1meg
 setplot noise1
 let en_nv = inoise_spectrum * 1e9
 echo "en_nv = $&en_nv"
+
+* spectrum for the datasheet, run after the figure above so that it cannot move it
+set wr_singlescale
+set wr_vecnames
+destroy all
+noise v(out) vin dec 10 1k 100meg
+setplot noise1
+wrdata curve_noise.txt inoise_spectrum
 .endc
 .end

@@ -17,8 +17,11 @@ xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
 
 .control
 set num_threads=1
-save v(out)
+set wr_singlescale
+set wr_vecnames
+save v(out) v(inp)
 tran 0.2n 5.5u
+wrdata curve_settle.txt v(inp) v(out)
 
 * final values at the end of each plateau
 meas tran final_high avg v(out) from=2.9u to=3.0u

@@ -4,14 +4,23 @@ CORNER ?= tt
 
 -include mk/*.mk
 
-.PHONY: all test signoff sim luts size layout pex model datasheet
+.PHONY: all test signoff sim luts size layout pex model datasheet python-packages
 
 all: test signoff
 
-test:
+# the Python packages that the scripts, benches and tests import
+PACKAGES := build/python-packages.stamp
+
+python-packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PACKAGES)
 	signoff run $(CONFIG)
 	cat signoff/pending
 

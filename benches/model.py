@@ -303,6 +303,7 @@ def main():
         print(f"final_{edge}_model_mv = {(pred[2] - (HIGH if edge == 'rise' else LOW)) * 1e3:.3f}")
     print(f"gain_model_db = {20 * math.log10(mid.gain):.2f}")
     print(f"gbw_model_mhz = {mid.gbw_hz / 1e6:.2f}")
+    print(f"trim_msb_mv = {parameters.trim_steps[0] * 1e3:.4f}")
     print(f"trim_lsb_mv = {parameters.trim_steps[-1] * 1e3:.4f}")
     print(f"en_model_nv = {parameters.noise(NOISE_SPOT) * 1e9:.2f}")
     print(f"thd_dbc = {model.thd(parameters):.2f}")

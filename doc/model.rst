@@ -1,0 +1,85 @@
+Buffer model
+============
+
+The model in ocarail/model.py describes the buffer in unity gain. Its open loop is a leaky integrator followed by the high-frequency part of the measured loop gain, and the integrator's drive saturates at the current that the summing stage can deliver into the Miller capacitance:
+
+.. code-block:: text
+
+   dx/dt = -p1 x + SR tanh(wu vd / SR)      vd = vin - vout + vos(vout) + trim(code)
+   vout  = G(s) x                           G(0) = 1
+
+Here wu is 2 pi times the gain-bandwidth product and p1 = wu / A0. The slew rate SR is taken from the table of the edge that vd asks for, at the present output level, so the rising and falling edges slew at their own rates.
+
+Every parameter comes from a block run at the same corner, on the netlist that the sign-off simulates (the extracted core with the schematic trim DAC). The model bench benches/model.py makes these runs in its own folder, writes the parameters to parameters.json there, and never fits a parameter to the step that it is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameter
+     - Block run
+     - Use in the model
+   * - A0, GBW, G(s)
+     - open-loop AC with the loop broken at inn, as in the loop bench, at every common mode from 0.3 V to VDD - 0.3 V in 0.1 V steps
+     - A0 and GBW are interpolated over the output level. G(s) is fitted above 1 MHz with its zeros and poles (the nulling zero, p2 and the folding and mirror poles), at the lowest order that keeps the closed-loop response within 2 % of the measured one.
+   * - Slewing current
+     - output gates held at their settled voltages, inp at the end of the edge, out and inn together at each level from 0.3 V to 2.7 V: DC current into the held gates
+     - SR = I / C on each edge, at levels where the input is overdriven by at least 0.3 V
+   * - Slewing capacitance
+     - the same set-up, AC at 1 MHz on out and inn together
+     - includes the Miller capacitors, the output devices' gate-drain capacitance and the tail node that follows the output
+   * - Dynamic excess current
+     - the same set-up with the input step applied and the output driven along the path that I / C gives
+     - added to the slewing current against the time from the edge
+   * - vos(cm)
+     - unity gain, DC sweep of the input over 0.15 V to VDD - 0.15 V in 50 mV steps
+     - closed-loop offset, referred to the input through the finite gain
+   * - Trim steps
+     - unity gain at mid-supply, code 32 and each bit turned over from it
+     - offset of any code as the sum of its bit steps
+   * - Input noise
+     - .noise at mid-supply, 1 kHz to 100 MHz
+     - input noise density, interpolated in log-log
+
+The dynamic excess carries what a static operating point cannot. When the input steps, the NMOS tail's drain jumps and couples into the tail's bias line, so the tail briefly carries about 30 uA more. The idle pair's tail node, which the falling output drags down through the gate capacitance of the off device, must be charged again at the handover before the PMOS pair conducts, so the falling edge pauses near 1 V. A first cut without the excess missed the rising edge by 22 % at tt (doc/failures/model_static_slew.rst).
+
+Agreement
+---------
+
+The model bench runs the settle bench's step (0.3 V to 2.7 V and back, 1 ns edges through 50 Ohm) on the transistors at the corner's supply, and the same step through the model, one edge a run with G(s) at the level where the edge ends. The 0.1 % settling time is measured against the band of 2.4 mV around the mean of the last 100 ns of each plateau, as in the settle bench. settle_error_pct is the difference in percent of the transistors' time, for each edge, and the model_settle row holds it within 15 % at every corner.
+
+.. list-table:: Model bench on the extracted core (`signoff sim signoff/ocarail.toml model --corner C`, at e3a4ecf)
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge, transistors / model
+     - Falling edge, transistors / model
+     - Error, rising / falling
+     - THD at 100 kHz, 2 Vpp
+   * - tt
+     - 64.3 ns / 59.4 ns
+     - 107.8 ns / 110.4 ns
+     - 7.7 % / 2.4 %
+     - -84.0 dBc
+   * - slow_cold
+     - 71.3 ns / 65.9 ns
+     - 118.0 ns / 129.0 ns
+     - 7.6 % / 9.3 %
+     - -76.5 dBc
+   * - slow_hot
+     - 77.9 ns / 72.1 ns
+     - 126.8 ns / 123.9 ns
+     - 7.5 % / 2.3 %
+     - -80.9 dBc
+   * - fast_cold
+     - 52.3 ns / 48.0 ns
+     - 103.5 ns / 97.3 ns
+     - 8.2 % / 6.0 %
+     - -84.9 dBc
+   * - fast_hot
+     - 56.5 ns / 51.4 ns
+     - 106.2 ns / 95.7 ns
+     - 8.9 % / 9.9 %
+     - -81.7 dBc
+
+The model settles the rising edge 5 ns to 6 ns early at every corner. On the falling edge it reaches the handover pause near 0.7 V instead of 1.0 V, because the excess is tabulated against the time from the edge and the model runs ahead of the quasi-static path in the first 50 ns. Its 20 % to 80 % fall slew therefore reads 28.4 V/us against the transistors' 20.5 V/us at tt, although the settling times agree within 2.4 %. THD comes from the model alone, through the offset's curve over the common mode and the change of gain and bandwidth with the output level. It is a stretch row, so it is printed and gates nothing.

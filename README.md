@@ -55,9 +55,9 @@ The figures come from `signoff run signoff/ocarail.toml` and `signoff run signof
 | Whole buffer over the full staircase, settled error | at most 2.5 mV | 0.33 mV | buffer_sweep | tt | extracted core |
 | Start-up from 90 % supply to within 1 mV | at most 10 us | 0.20 us | buffer | tt | extracted core |
 | Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.058 mV | trim | tt, 85 C | extracted core |
-| 0.1 % settling time, model against transistors | within 15 % | not measured, the model is not built | model | | |
+| 0.1 % settling time, model against transistors, each edge | within 15 % | 9.9 % | model | fast_hot | extracted core and model |
 | Input noise at 1 MHz (stretch) | at most 15 nV/rtHz | 19.0 nV/rtHz, missed | noise | slow_hot | extracted core |
-| THD at 100 kHz, 2 Vpp (stretch) | below -70 dBc | not measured, the model is not built | model | | |
+| THD at 100 kHz, 2 Vpp (stretch) | below -70 dBc | -76.5 dBc | model | slow_cold | model |
 
 Reported figures of the same run:
 
@@ -90,8 +90,9 @@ The sign-off is `signoff`, which the project needs installed (it is not part of 
 | Command | What it does |
 |---|---|
 | `make signoff` | The main job: runs every bench at the corners and mismatch samples of the specification (`signoff run signoff/ocarail.toml`), prints the results table and the verdict, then the pending list. |
-| `make test` | The unit tests of the trim procedure, its simulation tester and the look-up tables (pytest). |
+| `make test` | The unit tests of the trim procedure, its simulation tester, the look-up tables, the sizing pre-screen, the model and the datasheet generator (pytest). |
 | `make layout` | Draws ocarail_core from layout/ocarail_core.tcl into build/layout/ocarail_core.gds. |
+| `make datasheet` | Writes doc/datasheet.md and its curves under doc/datasheet/ from the last sign-off run. On a clean clone it first draws the layout and signs off both configurations. |
 
 Other targets:
 
@@ -102,22 +103,38 @@ Other targets:
 | `make layout-picture` | Writes doc/ocarail_core_layout.png from the built GDS. |
 | `make crossings` | The shortest benches at eleven crossings outside the five corners, recorded in doc/crossings.rst. It runs outside CI. |
 | `make trim SEED=7` | Runs the production trim on one mismatch sample at tt, 25 C, and prints the chosen code and the residual. |
+| `make size CORNER=ss TEMP=-40` | Widths of every core device from the look-up tables beside the netlist's, the analytical pre-screen of poles, zero, phase margin, gain and slew at that process and temperature, and the loop and settle benches (schematic) beside it. CORNER may also name a corner of the specification. |
+| `make model CORNER=slow_hot` | The model bench at one corner: block runs of the extracted core, the model's parameters, and the model's settling, slew and final levels beside the transistors' on the same step, with its THD (doc/model.rst). |
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |
 | `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
 
-`make size`, `make model` and `make datasheet` are not built yet and fail with a message. .ci/run installs the Python packages (numpy, scipy, matplotlib, pytest), builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), and prints signoff/pending. On 8 cores it took 28 min 31 s and 30 min 41 s in fresh clones with an empty HOME, most of it in the models configuration (about 23 min), whose every operating point of the extracted core needs ngspice's gmin stepping. A machine with 2 cores can be expected to take roughly four times as long.
+.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. Every operating point of the extracted core needs ngspice's gmin stepping, so the models configuration takes most of the time. A machine with 2 cores can be expected to take roughly four times as long as one with 8.
 
-The analog configuration plants one fault, tests/faults/pair_unit_swapped.patch, which wires one unit of the NMOS input pair to the other side, and LVS must catch it.
+The Python packages that the scripts, benches and tests import (numpy, scipy, matplotlib and pytest) are listed once, in requirements.txt. `make test` and `make signoff` install them first when they are missing, and .ci/run installs from the same file.
+
+ocarail holds no clocked logic. The trim code pins are static and their level shifters are analog cells simulated with the trim DAC, so there is no logic bench, no reset test and no OpenROAD flow, and the sign-off has no row for them.
+
+### Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each one's first lines say that it is a deliberate test bug.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| pair_unit_swapped | ocarail_core | one unit of the common-centroid NMOS input pair wired to the other side in the layout script | LVS |
+| dac_reference_on_tail_line | ocarail | the trim DAC's reference device netlisted with its drain on the tail's gate line, where it becomes a second reference diode | the trim_range row |
+| trim_outputs_swapped | ocarail | the trim DAC's up and down outputs swapped where the top cell wires them to the core | the trim_range row |
+
+dac_reference_on_tail_line halves the input tail current and leaves the DAC without current, so it moves the model's parameters with it, since they come from block runs of the same netlist.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | Hand-written SPICE, one block a file: ocarail_bias, ocarail_input, ocarail_summing, ocarail_classab, ocarail_output, ocarail_core, ocarail_trim and the top cell ocarail. |
-| benches/ | ngspice decks, the shared reference and load fixture, and the trim command bench. |
-| ocarail/ | Python: kit headers, look-up tables, the production trim procedure and its ngspice tester. |
+| benches/ | ngspice decks, the shared reference and load fixture, and the trim and model command benches. |
+| ocarail/ | Python: kit headers, look-up tables, the sizing pre-screen, the buffer model, the production trim procedure and its ngspice tester, and the datasheet generator. |
 | layout/ | The Magic script of the drawn core and the script of its picture. |
 | signoff/ | The sign-off configurations, the locked limits and the pending list. |
 | crossings/ | The configuration of the crossing runs, outside CI. |
-| doc/ | Design review, headroom at slow_cold, slow_hot and fast_hot, trim DAC, and notes on design failures. |
-| tests/ | pytest tests and their cases, and the planted fault's patch. |
+| doc/ | The datasheet and its curves, design review, the model, headroom at slow_cold, slow_hot and fast_hot, trim DAC, layout, crossings, and notes on design failures. |
+| tests/ | pytest tests and their cases, and the planted faults' patches. |

@@ -119,7 +119,7 @@ def slewing(final, gp, gn, levels):
 def trajectory_step(start, final, gp, gn, times, levels):
     """The input step with the output gates held and the output driven along the quasi-static
     slewing trajectory that the DC and AC runs give. The held gates then take the current that
-    the summing stage adds to, or owes, the quasi-static one while the bias lines and the idle
+    the summing stage adds to, or owes, the quasi-static one while the tails and the idle
     pair's tail catch up: the dynamic excess."""
     edge = HELD_EDGE - 0.5e-9
     ramp = " ".join(f"{HELD_EDGE + t:.4g} {v:.4g}" for t, v in zip(times, levels))

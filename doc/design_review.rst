@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
      - At fast_cold with both pairs on, the unity-gain bandwidth reaches 65 to 82 MHz while p2, with the output gates' capacitance counted, is 80 to 94 MHz, so the margin falls to about 50 degrees.
      - blocking
      - The current switch hands the tail from one pair to the other, so the total tail current is constant. The output quiescent current is about 820 uA at tt, and both nulling resistors (about 620 Ohm) place their zero above p2 (R3-1). On the schematic the highest bandwidth is 62.9 MHz (fast_cold) and the lowest phase margin 62.3 degrees (fast_hot).
-     - loop bench at fast_cold and fast_hot over the whole common-mode grid (pm row). `make size CORNER=tt` computes p2 with C1 counted (227 MHz) and gives 75.7 degrees at mid-supply against the loop bench's 74.1 degrees on the schematic.
+     - loop bench at fast_cold and fast_hot over the whole common-mode grid (pm row). `make size CORNER=tt` computes p2 with C1 counted (227 MHz) and gives 75.6 degrees at mid-supply against the loop bench's 74.1 degrees on the schematic.
    * - DR3
      - At slow_hot with the common mode at a rail and cap high, 0.3 mS into 2.5 pF gives 18 to 21 MHz.
      - serious

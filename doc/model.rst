@@ -41,14 +41,14 @@ Every parameter comes from a block run at the same corner, on the netlist that t
      - .noise at mid-supply, 1 kHz to 100 MHz
      - input noise density, interpolated in log-log
 
-The dynamic excess carries what a static operating point cannot. When the input steps, the NMOS tail's drain jumps and couples into the tail's bias line, so the tail briefly carries about 30 uA more. The idle pair's tail node, which the falling output drags down through the gate capacitance of the off device, must be charged again at the handover before the PMOS pair conducts, so the falling edge pauses near 1 V. A first cut without the excess missed the rising edge by 22 % at tt (doc/failures/model_static_slew.rst).
+The dynamic excess carries what a static operating point cannot. When the input steps up, the NMOS tail's drain jumps by about 1.1 V and the tail carries about 30 uA more for some tens of nanoseconds (157 uA against 126 uA at tt in a schematic run with the tail current saved). The idle PMOS pair's tail node follows the falling output while its pair is off (0.42 V at tt in a schematic run with the node saved), and it must be charged again at the handover before the PMOS pair conducts, so the falling edge pauses near 1 V. A first cut without the excess missed the rising edge by 22 % at tt (doc/failures/model_static_slew.rst).
 
 Agreement
 ---------
 
 The model bench runs the settle bench's step (0.3 V to 2.7 V and back, 1 ns edges through 50 Ohm) on the transistors at the corner's supply, and the same step through the model, one edge a run with G(s) at the level where the edge ends. The 0.1 % settling time is measured against the band of 2.4 mV around the mean of the last 100 ns of each plateau, as in the settle bench. settle_error_pct is the difference in percent of the transistors' time, for each edge, and the model_settle row holds it within 15 % at every corner.
 
-.. list-table:: Model bench on the extracted core (`signoff sim signoff/ocarail.toml model --corner C`, at e3a4ecf)
+.. list-table:: Model bench on the extracted core, in the sign-off run of .ci/run in a fresh clone of 4cd3511
    :header-rows: 1
 
    * - Corner
@@ -82,4 +82,4 @@ The model bench runs the settle bench's step (0.3 V to 2.7 V and back, 1 ns edge
      - 8.9 % / 9.9 %
      - -81.7 dBc
 
-The model settles the rising edge 5 ns to 6 ns early at every corner. On the falling edge it reaches the handover pause near 0.7 V instead of 1.0 V, because the excess is tabulated against the time from the edge and the model runs ahead of the quasi-static path in the first 50 ns. Its 20 % to 80 % fall slew therefore reads 28.4 V/us against the transistors' 20.5 V/us at tt, although the settling times agree within 2.4 %. THD comes from the model alone, through the offset's curve over the common mode and the change of gain and bandwidth with the output level. It is a stretch row, so it is printed and gates nothing.
+The model settles the rising edge 4 ns to 6 ns early at every corner. On the falling edge at tt and at the fast corners it reaches the handover pause near 0.7 V instead of 1.0 V, because the excess is tabulated against the time from the edge and the model runs ahead of the quasi-static path in the first 50 ns. Its 20 % to 80 % fall slew therefore reads 28.4 V/us to 34.4 V/us there against the transistors' 20.5 V/us to 22.1 V/us, although the settling times agree within 10 %. At the slow corners both fall slews agree within 4 %. THD comes from the model alone, through the offset's curve over the common mode and the change of gain and bandwidth with the output level. It is a stretch row, so it is printed and gates nothing.

@@ -304,21 +304,26 @@ class Table:
         return np.interp(value, x, y)
 
     def lookup(self, name, length, vds, vsb=0.0, finger_width=5.0, **given):
-        """name at one gm_id, id_w or vgs, linear in vds and vsb between grid points."""
+        """name at one gm_id, id_w or vgs, between grid points of vds and vsb: linear, or
+        geometric for currents and conductances, which change by a factor per step."""
         if len(given) != 1:
             raise ValueError("give exactly one of gm_id, id_w or vgs")
         (key, value), = given.items()
         n0, n1, vds_weight = bracket(self.axes["vds"], vds)
         k0, k1, vsb_weight = bracket(self.axes["vsb"], vsb)
-        result = 0.0
+        weights, values = [], []
         for n, wn in ((n0, 1 - vds_weight), (n1, vds_weight)):
             for k, wk in ((k0, 1 - vsb_weight), (k1, vsb_weight)):
                 if wn * wk == 0.0:
                     continue
-                result = result + wn * wk * self.at_grid(
-                    name, key, value, length, self.axes["vds"][n], self.axes["vsb"][k], finger_width
-                )
-        return result
+                weights.append(wn * wk)
+                values.append(self.at_grid(name, key, value, length, self.axes["vds"][n], self.axes["vsb"][k],
+                                           finger_width))
+        values = np.array(values, dtype=float)
+        weights = np.array(weights).reshape((-1,) + (1,) * (values.ndim - 1))
+        if name in EXPONENTIAL and np.all(values > 0):
+            return np.exp(np.sum(weights * np.log(values), axis=0))
+        return np.sum(weights * values, axis=0)
 
     def save(self, path):
         arrays = {f"axis_{key}": value for key, value in self.axes.items()}

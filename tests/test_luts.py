@@ -115,6 +115,16 @@ def test_vsb_between_grid_points():
     assert vgs == pytest.approx(expected_vgs(12.0, 0.75), abs=2e-3)
 
 
+@pytest.mark.parametrize("vgs", [0.7, 0.9, 1.2])
+def test_current_between_vsb_grid_points(vgs):
+    # the current falls by a factor per volt of vsb, so a linear mean of the neighbours overstates it
+    table = ekv_table()
+    current = table.lookup("id", 1.0, 1.5, vsb=0.25, finger_width=5.0, vgs=vgs)
+    linear = (ekv_current(vgs, 0.0, 10.0) + ekv_current(vgs, 0.5, 10.0)) / 2
+    assert current == pytest.approx(ekv_current(vgs, 0.25, 10.0), rel=0.1)
+    assert abs(current / ekv_current(vgs, 0.25, 10.0) - 1) < abs(linear / ekv_current(vgs, 0.25, 10.0) - 1)
+
+
 def test_peak_ignores_leakage_floor():
     table = ekv_table(floor_at_low_vgs=True)
     vgs = table.lookup("vgs", 1.0, 0.5, finger_width=5.0, gm_id=15.0)

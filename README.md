@@ -37,7 +37,7 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
 
 ## Results
 
-The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the runs of .ci/run in fresh clones of commits ef84de1 and 69d7c24, which gave the same figures and whose circuits and layout this revision keeps (verdicts SIGNOFF OPEN and SIGNOFF PASS). ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low).
+The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the run of .ci/run in a fresh clone of commit 4cd3511 (verdicts SIGNOFF PASS for both), whose circuits, layout, benches and model this revision keeps. ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and maximum and the main curves, generated from the same run.
 
 | Row | Limit | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
@@ -75,6 +75,8 @@ Reported figures of the same run:
 | Core area | 33,361 um2 (148.5 um by 224.7 um) | | | layout |
 | Core wiring capacitance | 2,857 fF | | | extracted core |
 
+The model rows compare the Python model with the transistors of the extracted core. The model (ocarail/model.py, described in doc/model.rst) takes every parameter from block runs that its bench makes at the same corner, and settles within 9.9 % of the transistors' time on both edges at every corner. THD is the model's alone.
+
 The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of gain margin at every corner and at eleven crossings of process, supply, temperature and passives (the Crossings document, which also gives the same runs on the extracted core). The noise stretch row is missed and listed in signoff/pending with its reason.
 
 ## Layout
@@ -108,7 +110,7 @@ Other targets:
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |
 | `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
 
-.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. Every operating point of the extracted core needs ngspice's gmin stepping, so the models configuration takes most of the time. A machine with 2 cores can be expected to take roughly four times as long as one with 8.
+.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. In a fresh clone of 4cd3511 with an empty HOME it took 32 min 25 s on 8 cores, 25 min of it in the spec check of the models configuration. Every operating point of the extracted core needs ngspice's gmin stepping, so the models configuration takes most of the time. A machine with 2 cores can be expected to take roughly four times as long as one with 8.
 
 The Python packages that the scripts, benches and tests import (numpy, scipy, matplotlib and pytest) are listed once, in requirements.txt. `make test` and `make signoff` install them first when they are missing, and .ci/run installs from the same file.
 
@@ -124,7 +126,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | dac_reference_on_tail_line | ocarail | the trim DAC's reference device netlisted with its drain on the tail's gate line, where it becomes a second reference diode | the trim_range row |
 | trim_outputs_swapped | ocarail | the trim DAC's up and down outputs swapped where the top cell wires them to the core | the trim_range row |
 
-dac_reference_on_tail_line halves the input tail current and leaves the DAC without current, so it moves the model's parameters with it, since they come from block runs of the same netlist.
+dac_reference_on_tail_line halves the input tail current and leaves the DAC without current, so it moves the model's parameters with it, since they come from block runs of the same netlist. In a run of the model bench at tt with the patch applied (`signoff sim signoff/ocarail.toml model --corner tt` on the circuits of 4cd3511), the model's gain-bandwidth fell from 38.4 MHz to 22.3 MHz, its rising slew from 44.6 V/us to 20.3 V/us and its trim step to zero, and it still settled within 9.2 % of the transistors.
 
 ## Layout of the repository
 

@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ocarail import model
-from ocarail.tester import ERROR, FALLBACK
+from ocarail import kit, model
+from ocarail.tester import ERROR, FALLBACK, NUMBER
 
 LOW, HIGH = 0.3, 2.7
 STEP_EDGES = (0.5005e-6, 3.0005e-6)
@@ -24,7 +24,6 @@ OVERDRIVE = 0.3
 EXCESS_TAIL = 20e-9
 HELD_EDGE = 100.5e-9
 NOISE_SPOT = 1e6
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
 class BenchError(RuntimeError):
@@ -171,7 +170,7 @@ def simulate(folder, name, text):
 
 
 def echoed(output, name):
-    found = re.findall(rf"^{re.escape(name)} = {NUMBER}\s*$", output, re.M)
+    found = [match.group(1) for match in re.finditer(rf"^{re.escape(name)} = ({NUMBER.pattern})\s*$", output, re.M)]
     if len(found) != 1:
         raise BenchError(f"{name}: printed {len(found)} times")
     return float(found[0])
@@ -274,7 +273,7 @@ def main():
         vdd, dvdd = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "DVDD"))
     except (KeyError, ValueError) as error:
         sys.exit(f"model bench: SIGNOFF_* variable missing or unreadable ({error})")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
 
     try:
         parameters, trim_codes, fit_error = parameters_from_runs(folder, header, netlist, vdd, dvdd)

@@ -14,8 +14,8 @@ DATASHEET_OPTIONS ?=
 # configuration that has none (signoff/ocarail.toml takes about 25 minutes on 8 cores). This
 # works from a clean clone once make luts has run. A run that is already there is read as it is.
 # A missed row is a result and is kept, and only a run that signoff could not judge (exit
-# status 2 or more) stops the target. Until the model bench writes its trim codes,
-# DATASHEET_OPTIONS=--no-trim-curve leaves that curve out.
+# status 2 or more) stops the target. For a run without the model bench, whose trim codes the
+# offset-against-code curve needs, DATASHEET_OPTIONS=--no-trim-curve leaves that curve out.
 datasheet: $(DATASHEET_RUN)/spec/values.csv $(DATASHEET_CORE_RUN)/spec/values.csv
 	PYTHONPATH=$(CURDIR) $(or $(PYTHON),python3) -m ocarail.datasheet --run $(DATASHEET_RUN) \
 	  --core-run $(DATASHEET_CORE_RUN) $(if $(DATASHEET_CURVES),--curves $(DATASHEET_CURVES)) $(DATASHEET_OPTIONS)

@@ -7,6 +7,10 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESCAP = {"typ": "typical", "high": "high", "low": "low"}
 RESCAP_PARAMETERS = {"typ": "nom", "high": "high", "low": "low"}
 
+# .spiceinit of every batch run: one thread a run, since runs go side by side, and the compatibility
+# mode that the kit's own spinit asserts for the nf and w handling of its device models
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
 
 def kit_root():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")

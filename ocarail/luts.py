@@ -151,7 +151,7 @@ def run_ngspice(text, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     for stale in workdir.glob("sweep*.raw"):
         stale.unlink()
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (workdir / ".spiceinit").write_text(kit.SPICEINIT)
     (workdir / "sweep.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr

@@ -417,7 +417,7 @@ def passives(corner, instances, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = kit.header(corner.process, corner.temp, res=corner.res, cap=corner.cap)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
     (folder / "passives.sp").write_text(PASSIVE_DECK.format(header=header, rz_length=rz_length,
                                                             cc_width=cc_width, cc_length=cc_length))
     result = subprocess.run(["ngspice", "-b", "passives.sp"], cwd=folder, capture_output=True, text=True)

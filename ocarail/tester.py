@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from ocarail import kit
 from ocarail.trim import GarbledReading, MissingReading, TOP_CODE
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,7 +35,7 @@ class Ngspice:
         self.count = 0
         self.temperature = None
         try:
-            self.command("set noaskquit", "set num_threads=1", "set ngbehavior=hsa", "set numdgt=15")
+            self.command("set noaskquit", *kit.SPICEINIT.splitlines(), "set numdgt=15")
             self.command(f"source {Path(deck).resolve()}")
         except MissingReading:
             self.close()

@@ -352,7 +352,7 @@ def test_gate_capacitance_against_ac(swept, tmp_path):
         ".end",
     ])
     (tmp_path / "gate.sp").write_text(deck + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (tmp_path / ".spiceinit").write_text(kit.SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=tmp_path, capture_output=True, text=True)
     printed = re.findall(r"=\s*([-+0-9.eE]+)", result.stdout)
     assert result.returncode == 0 and printed, result.stdout + result.stderr

@@ -2,6 +2,7 @@ loop gain of the buffer, broken at inn, over the input common mode
 .include ../circuits/ocarail.spice
 .include ../circuits/ocarail_trim.spice
 .include ../circuits/ocarail_output.spice
+.include ../circuits/ocarail_limit.spice
 .include fixture.spice
 
 vdd avdd 0 {vdd}
@@ -31,6 +32,14 @@ ecopy_out copy_out 0 out 0 1
 vcopy_p copy_avdd 0 {vdd}
 vcopy_n copy_avss 0 0
 xcopy copy_avdd copy_avss copy_gp copy_gn copy_out ocarail_output
+
+* a copy of the current limiter on the same lines, supplied apart, whose clamps feed
+* their currents to gp and gn through vlimit_p and vlimit_n
+ecopy_pbias copy_pbias 0 xdut.xcore.pbias 0 1
+vlimit_supply limit_avdd 0 {vdd}
+vlimit_p copy_gp limit_gp 0
+vlimit_n copy_gn limit_gn 0
+xcopy_limit limit_avdd 0 ibias copy_pbias limit_gp limit_gn ocarail_limit
 
 .control
 set num_threads=1
@@ -72,6 +81,12 @@ while vcmk le last + tolerance
   echo "iout_p_ua = $&iout_p_ua"
   echo "iout_n_ua = $&iout_n_ua"
   echo "iout_q_ua = $&iout_q_ua"
+  if abs(vcmk - vsup / 2) lt tolerance
+    let limit_p_ua = abs(i(vlimit_p)) * 1e6
+    let limit_n_ua = abs(i(vlimit_n)) * 1e6
+    echo "limit_ua = $&limit_p_ua"
+    echo "limit_ua = $&limit_n_ua"
+  end
   destroy
 
   ac dec 40 10 10g

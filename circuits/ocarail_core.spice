@@ -3,6 +3,7 @@
 .include ocarail_summing.spice
 .include ocarail_classab.spice
 .include ocarail_output.spice
+.include ocarail_limit.spice
 
 .subckt ocarail_core avdd avss inp inn out ibias trim_up trim_dn
 xbias avdd avss ibias ncasc pbias pcasc vswitch ocarail_bias
@@ -10,4 +11,5 @@ xinput avdd avss inp inn ibias vswitch trim_dn trim_up bot_l bot_r ocarail_input
 xsumming avdd avss pbias pcasc ncasc vabp vabn trim_dn trim_up bot_l bot_r gp gn ocarail_summing
 xclassab avdd avss pbias ibias vabp vabn gp gn ocarail_classab
 xoutput avdd avss gp gn out ocarail_output
+xlimit avdd avss ibias pbias gp gn ocarail_limit
 .ends

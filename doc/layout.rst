@@ -81,7 +81,117 @@ trim_up    m4     top of the top_r line
 trim_dn    m4     top of the top_l line
 =========  =====  ==============================================
 
+Current ratings
+---------------
+
+The supply drops, tracks and lines of every block, the output path and the output devices' source paths are listed in the table below with their drawn cuts or width, worst current and rating. A rating is the drawn figure times the kit's DC rating at a junction temperature of 90 C, which the check reads from the kit's technology LEF (sky130_fd_sc_hd, nom) when it runs.
+
+=====  =====================
+Layer  DC rating at 90 C
+=====  =====================
+via    0.29 mA a cut
+via2   0.48 mA a cut
+via3   0.48 mA a cut
+met2   2.8 mA per um of width
+met3   6.8 mA per um of width
+met4   6.8 mA per um of width
+=====  =====================
+
+A path lies in one or more windows, each given in the core's um as x1 y1 x2 y2 and separated by semicolons. On a via layer, the cuts whose centre lies in a window are counted, and a cut drawn twice at one place counts once. On a metal layer, a window is laid across the path with its long side across the current, and the narrowest total width of metal along that side is taken, so a window over several parallel risers adds their widths. The figures of a row's windows are added.
+
+`make em` (ocarail/em.py, after `make layout`) reads this table, measures every path on the flattened core in build/layout/ocarail_core.gds and prints one line a path with the measured figure, the rating, the worst current and the verdict. It fails on a path whose rating is below its worst current, on a row whose drawn figure or rating differs from the measured one (a stale table), and on a window that holds no shape of its layer. A missing GDS or LEF, a garbled row and a path asked for by name that the table does not hold stop it with an error. When the metal is redrawn, the rows are edited here and nothing in the check changes.
+
+The worst currents are of three kinds:
+
+* The output path (drain straps, risers and the out track on both sides of the port) and the output devices' own source paths carry 20 mA, the limit of the planned short-circuit row (ocarail architecture, section Output protection and supply metal), until that row's measured figure replaces it. The output stage's avss track and drop belong here too, because only the output stage reaches the avss line at x 89.5 through them.
+* The avdd and avss lines, and the tracks that join two lines with their drops (the output stage's avdd track, and the summing stage's and input block's avdd and avss tracks), form a mesh. No credit is taken for parallel paths, so each of them carries the whole net, which is the short-circuit limit plus the worst currents of the other four blocks (20.694 mA on avdd and 20.699 mA on avss).
+* A track and its drop that serve one block alone (the bias and class-AB blocks) carry that block's worst current.
+
+The block currents come from `make supply-currents` (ocarail/supply.py), which runs the schematic with a zero-volt source in each block's avdd and avss, in unity gain with the bench load and trim code 32, while inp ramps from 0 V to VDD in 60 us. Each figure is the highest over the ramp and over the five corners, rounded up to 1 uA. The run was made on the circuits of commit 9b62c93.
+
+===============  =========  =========  ==========  =========  =========  ==========
+Block            avdd (mA)  Corner     inp (V)     avss (mA)  Corner     inp (V)
+===============  =========  =========  ==========  =========  =========  ==========
+ocarail_bias     0.044      fast_cold  0.01        0.054      fast_cold  1.27
+ocarail_classab  0.033      fast_cold  0.02        0.033      fast_cold  0.01
+ocarail_summing  0.342      fast_cold  0.01        0.335      fast_cold  0.02
+ocarail_input    0.276      fast_hot   0.01        0.278      fast_hot   0.01
+ocarail_output   1.207      fast_hot   3.39        1.031      fast_hot   0.41
+===============  =========  =========  ==========  =========  =========  ==========
+
+The output stage's own figures are replaced by the short-circuit limit in the table. Even in normal operation, the 1.031 mA that it returns to avss passes a single via2 and via3 cut rated 0.48 mA.
+
+The check fails on the layout as it stands, for the reason given in finding R5-2 of the design review. Every supply drop is a single via2 and via3 cut, the supply tracks are 0.4 um wide and the lines 1 um wide. On the layout of commit 9b62c93, 50 of the 62 paths fail and only the bias and class-AB blocks' tracks and drops pass. This is the expected result until the supply and output metal are redrawn, and no row is waived or eased for it.
+
+The m2 straps along the output devices, which spread the current between their risers, the risers and contacts of the other blocks, and the contacts inside the kit's generated devices are not in the table.
+
+.. csv-table:: Current ratings
+   :header: Path, Layer, Window (um), Drawn, Current (mA), Source, Rating (mA)
+
+   xmpo_drain_strap, via, 50.0 20.06 98.0 20.26, 31 cuts, 20.000, short_circuit limit, 8.99
+   xmpo_drain_riser_bottom, via2, 52.6 20.06 95.4 20.26, 5 cuts, 20.000, short_circuit limit, 2.40
+   xmpo_drain_riser, met3, 52.6 15.6 95.4 16.0, 2.00 um, 20.000, short_circuit limit, 13.60
+   xmpo_drain_riser_top, via2, 57.9 15.2 66.4 15.4; 73.8 15.2 74.2 15.4; 81.6 15.2 90.1 15.4, 5 cuts, 20.000, short_circuit limit, 2.40
+   xmno_drain_strap, via, 61.9 10.85 86.1 11.05, 16 cuts, 20.000, short_circuit limit, 4.64
+   xmno_drain_riser_bottom, via2, 62.8 10.85 85.2 11.05, 4 cuts, 20.000, short_circuit limit, 1.92
+   xmno_drain_riser, met3, 62.8 14.55 85.2 14.85, 1.60 um, 20.000, short_circuit limit, 10.88
+   xmno_drain_riser_top, via2, 66.5 15.2 71.9 15.4; 76.1 15.2 81.5 15.4, 4 cuts, 20.000, short_circuit limit, 1.92
+   out_track_left, met2, 72.6 14.8 73.0 15.8, 0.40 um, 20.000, short_circuit limit, 1.12
+   out_track_right, met2, 74.8 14.8 75.2 15.8, 0.40 um, 20.000, short_circuit limit, 1.12
+   xmpo_source_strap, via, 50.0 20.86 98.0 21.06, 30 cuts, 20.000, short_circuit limit, 8.70
+   xmpo_source_riser_top, via2, 52.6 20.86 95.4 21.06, 6 cuts, 20.000, short_circuit limit, 2.88
+   xmpo_source_riser, met3, 52.6 20.45 95.4 20.75, 2.40 um, 20.000, short_circuit limit, 16.32
+   xmpo_source_riser_bottom, via2, 52.6 17.2 95.4 17.4, 6 cuts, 20.000, short_circuit limit, 2.88
+   xmno_source_strap, via, 61.9 10.05 86.1 10.25, 15 cuts, 20.000, short_circuit limit, 4.35
+   xmno_source_riser_bottom, via2, 62.8 10.05 85.2 10.25, 4 cuts, 20.000, short_circuit limit, 1.92
+   xmno_source_riser, met3, 62.8 10.35 85.2 10.6, 1.60 um, 20.000, short_circuit limit, 10.88
+   xmno_source_riser_top, via2, 62.8 13.2 85.2 13.4, 4 cuts, 20.000, short_circuit limit, 1.92
+   output_avss_track, met2, 84.8 12.8 85.2 13.8, 0.40 um, 20.000, short_circuit limit, 1.12
+   output_avdd_track, met2, 52.8 16.8 53.2 17.8, 0.40 um, 20.694, short_circuit limit and supply run, 1.12
+   avdd_line_48.6, met4, 47.8 35.0 49.4 35.4, 1.00 um, 20.694, short_circuit limit and supply run, 6.80
+   avdd_line_63.73, met4, 62.93 35.0 64.53 35.4, 1.00 um, 20.694, short_circuit limit and supply run, 6.80
+   avss_line_89.5, met4, 88.7 35.0 90.3 35.4, 1.00 um, 20.699, short_circuit limit and supply run, 6.80
+   avss_line_43.0, met4, 42.2 150.0 43.8 150.4, 1.00 um, 20.699, short_circuit limit and supply run, 6.80
+   output_avdd_drop_48.6_via2, via2, 48.40 17.15 48.80 17.45, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   output_avdd_drop_48.6_via3, via3, 48.40 17.15 48.80 17.45, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   output_avdd_drop_63.73_via2, via2, 63.53 17.15 63.93 17.45, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   output_avdd_drop_63.73_via3, via3, 63.53 17.15 63.93 17.45, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   output_avss_drop_89.5_via2, via2, 89.30 13.15 89.70 13.45, 1 cut, 20.000, short_circuit limit, 0.48
+   output_avss_drop_89.5_via3, via3, 89.30 13.15 89.70 13.45, 1 cut, 20.000, short_circuit limit, 0.48
+   bias_avdd_track, met2, 47.0 66.1 47.4 67.1, 0.40 um, 0.044, "supply run, fast_cold", 1.12
+   bias_avdd_drop_48.6_via2, via2, 48.40 66.45 48.80 66.75, 1 cut, 0.044, "supply run, fast_cold", 0.48
+   bias_avdd_drop_48.6_via3, via3, 48.40 66.45 48.80 66.75, 1 cut, 0.044, "supply run, fast_cold", 0.48
+   bias_avss_track, met2, 42.2 58.1 42.6 59.1, 0.40 um, 0.054, "supply run, fast_cold", 1.12
+   bias_avss_drop_43.0_via2, via2, 42.80 58.45 43.20 58.75, 1 cut, 0.054, "supply run, fast_cold", 0.48
+   bias_avss_drop_43.0_via3, via3, 42.80 58.45 43.20 58.75, 1 cut, 0.054, "supply run, fast_cold", 0.48
+   classab_avdd_track, met2, 64.8 67.1 65.2 68.1, 0.40 um, 0.033, "supply run, fast_cold", 1.12
+   classab_avdd_drop_63.73_via2, via2, 63.53 67.45 63.93 67.75, 1 cut, 0.033, "supply run, fast_cold", 0.48
+   classab_avdd_drop_63.73_via3, via3, 63.53 67.45 63.93 67.75, 1 cut, 0.033, "supply run, fast_cold", 0.48
+   classab_avss_track, met2, 85.8 58.1 86.2 59.1, 0.40 um, 0.033, "supply run, fast_cold", 1.12
+   classab_avss_drop_89.5_via2, via2, 89.30 58.45 89.70 58.75, 1 cut, 0.033, "supply run, fast_cold", 0.48
+   classab_avss_drop_89.5_via3, via3, 89.30 58.45 89.70 58.75, 1 cut, 0.033, "supply run, fast_cold", 0.48
+   summing_avdd_track, met2, 55.8 142.92 56.2 143.92, 0.40 um, 20.694, short_circuit limit and supply run, 1.12
+   summing_avdd_drop_48.6_via2, via2, 48.40 143.27 48.80 143.57, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   summing_avdd_drop_48.6_via3, via3, 48.40 143.27 48.80 143.57, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   summing_avdd_drop_63.73_via2, via2, 63.53 143.27 63.93 143.57, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   summing_avdd_drop_63.73_via3, via3, 63.53 143.27 63.93 143.57, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   summing_avss_track, met2, 63.8 110.9 64.2 111.9, 0.40 um, 20.699, short_circuit limit and supply run, 1.12
+   summing_avss_drop_89.5_via2, via2, 89.30 111.25 89.70 111.55, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+   summing_avss_drop_89.5_via3, via3, 89.30 111.25 89.70 111.55, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+   summing_avss_drop_43.0_via2, via2, 42.80 111.25 43.20 111.55, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+   summing_avss_drop_43.0_via3, via3, 42.80 111.25 43.20 111.55, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+   input_avdd_track, met2, 55.8 200.7 56.2 201.7, 0.40 um, 20.694, short_circuit limit and supply run, 1.12
+   input_avdd_drop_48.6_via2, via2, 48.40 201.05 48.80 201.35, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   input_avdd_drop_48.6_via3, via3, 48.40 201.05 48.80 201.35, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   input_avdd_drop_63.73_via2, via2, 63.53 201.05 63.93 201.35, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   input_avdd_drop_63.73_via3, via3, 63.53 201.05 63.93 201.35, 1 cut, 20.694, short_circuit limit and supply run, 0.48
+   input_avss_track, met2, 69.8 187.7 70.2 188.7, 0.40 um, 20.699, short_circuit limit and supply run, 1.12
+   input_avss_drop_89.5_via2, via2, 89.30 188.05 89.70 188.35, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+   input_avss_drop_89.5_via3, via3, 89.30 188.05 89.70 188.35, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+   input_avss_drop_43.0_via2, via2, 42.80 188.05 43.20 188.35, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+   input_avss_drop_43.0_via3, via3, 42.80 188.05 43.20 188.35, 1 cut, 20.699, short_circuit limit and supply run, 0.48
+
 Checks
 ------
 
-signoff/ocarail_core.toml runs the kit's KLayout DRC deck, Magic's full DRC rules and LVS on the core. While a block is drawn, it is checked alone in a configuration of its own under build/scratch/ (not committed), against a copy of its circuit file without the estimated wire loads.
+signoff/ocarail_core.toml runs the kit's KLayout DRC deck, Magic's full DRC rules and LVS on the core. `make em` holds the supply and output metal to the current ratings above. While a block is drawn, it is checked alone in a configuration of its own under build/scratch/ (not committed), against a copy of its circuit file without the estimated wire loads.

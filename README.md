@@ -81,7 +81,7 @@ The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of
 
 ## Layout
 
-The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`).
+The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`). The supply and output metal do not yet carry their worst currents. Every supply drop is a single via2 and via3 cut, so `make em` fails on 50 of the 62 paths in its table (design review R5-2) until they are redrawn.
 
 ![ocarail_core layout](doc/ocarail_core_layout.png)
 
@@ -92,8 +92,9 @@ The sign-off is `signoff`, which the project needs installed (it is not part of 
 | Command | What it does |
 |---|---|
 | `make signoff` | The main job: runs every bench at the corners and mismatch samples of the specification (`signoff run signoff/ocarail.toml`), prints the results table and the verdict, then the pending list. |
-| `make test` | The unit tests of the trim procedure, its simulation tester, the look-up tables, the sizing pre-screen, the model and the datasheet generator (pytest). |
+| `make test` | The unit tests of the trim procedure, its simulation tester, the look-up tables, the sizing pre-screen, the model, the datasheet generator, the current-rating check and the block supply run (pytest). |
 | `make layout` | Draws ocarail_core from layout/ocarail_core.tcl into build/layout/ocarail_core.gds. |
+| `make em` | Measures the cuts and widths of every supply and output path of the built core against its worst current and the kit's current rating, from the table in doc/layout.rst, and prints one line a path. It fails on the layout as it stands (design review R5-2). |
 | `make datasheet` | Writes doc/datasheet.md and its curves under doc/datasheet/ from the last sign-off run. On a clean clone it first draws the layout and signs off both configurations. |
 
 Other targets:
@@ -108,11 +109,12 @@ Other targets:
 | `make size CORNER=ss TEMP=-40` | Widths of every core device from the look-up tables beside the netlist's, the analytical pre-screen of poles, zero, phase margin, gain and slew at that process and temperature, and the loop and settle benches (schematic) beside it. CORNER may also name a corner of the specification. |
 | `make model CORNER=slow_hot` | The model bench at one corner: block runs of the extracted core, the model's parameters, and the model's settling, slew and final levels beside the transistors' on the same step, with its THD (doc/model.rst). |
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |
+| `make supply-currents` | The worst avdd and avss current of each block of the core, from the schematic at the five corners over the input common mode, for the current-rating table. It runs outside CI. |
 | `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
 
-.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. In a fresh clone of 4cd3511 with an empty HOME it took 32 min 25 s on 8 cores, 25 min of it in the spec check of the models configuration. Every operating point of the extracted core needs ngspice's gmin stepping, so the models configuration takes most of the time. A machine with 2 cores can be expected to take roughly four times as long as one with 8.
+.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, checks the layout's current ratings (`make em`, whose failure sets the exit status and lets the run go on), runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. In a fresh clone of 4cd3511 with an empty HOME it took 32 min 25 s on 8 cores, 25 min of it in the spec check of the models configuration. Every operating point of the extracted core needs ngspice's gmin stepping, so the models configuration takes most of the time. A machine with 2 cores can be expected to take roughly four times as long as one with 8.
 
-The Python packages that the scripts, benches and tests import (numpy, scipy, matplotlib and pytest) are listed once, in requirements.txt. `make test` and `make signoff` install them first when they are missing, and .ci/run installs from the same file.
+The Python packages that the scripts, benches and tests import (numpy, scipy, matplotlib, pytest and klayout) are listed once, in requirements.txt. `make test` and `make signoff` install them first when they are missing, and .ci/run installs from the same file.
 
 ocarail holds no clocked logic. The trim code pins are static and their level shifters are analog cells simulated with the trim DAC, so there is no logic bench, no reset test and no OpenROAD flow, and the sign-off has no row for them.
 
@@ -134,7 +136,7 @@ dac_reference_on_tail_line halves the input tail current and leaves the DAC with
 |---|---|
 | circuits/ | Hand-written SPICE, one block a file: ocarail_bias, ocarail_input, ocarail_summing, ocarail_classab, ocarail_output, ocarail_core, ocarail_trim and the top cell ocarail. |
 | benches/ | ngspice decks, the shared reference and load fixture, and the trim and model command benches. |
-| ocarail/ | Python: kit headers, look-up tables, the sizing pre-screen, the buffer model, the production trim procedure and its ngspice tester, and the datasheet generator. |
+| ocarail/ | Python: kit headers, look-up tables, the sizing pre-screen, the buffer model, the production trim procedure and its ngspice tester, the datasheet generator, the current-rating check and the block supply run. |
 | layout/ | The Magic script of the drawn core and the script of its picture. |
 | signoff/ | The sign-off configurations, the locked limits and the pending list. |
 | crossings/ | The configuration of the crossing runs, outside CI. |

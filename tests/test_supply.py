@@ -27,10 +27,11 @@ def test_each_block_gets_its_own_supplies():
     assert lines[0] == f'.include "{(CASES / "supply_blocks.spice").resolve()}"'
 
 
-def test_project_core_has_five_blocks():
+def test_project_core_blocks_each_probed_on_both_supplies():
     _, probes = supply.probed_core(supply.CORE.read_text(), supply.CORE.parent)
-    assert sorted({block for block, _ in probes}) == ["xbias", "xclassab", "xinput", "xoutput", "xsumming"]
-    assert len(probes) == 10
+    blocks = ["xbias", "xclassab", "xinput", "xlimit", "xoutput", "xsumming"]
+    assert sorted({block for block, _ in probes}) == blocks
+    assert len(probes) == 2 * len(blocks)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -6,45 +6,127 @@ ocarail_core is drawn by one Magic script, layout/ocarail_core.tcl, which places
 Construction
 ------------
 
-Every block is built the same way. Devices stand in rows with their fingers vertical, PMOS above an m2 routing channel and NMOS below it, and the summing stage has three rows with a channel between each pair. Inside a device every diffusion stripe of one net is strapped on m2, and the gate contacts are strapped on m2 along the edge that faces the channel. Each net of a block has one horizontal m2 track in the channel, and each strap reaches its track through a vertical m3 riser with via stacks at both ends. A riser crosses other tracks without contact, so the channel needs no other layer. Device sizes are Tcl values at the top of each block's procedure, and the positions of devices and risers are computed from them.
+Every block but the output stage is built the same way. Devices stand in rows with their fingers vertical, PMOS above an m2 routing channel and NMOS below it, and the summing stage has three rows with a channel between each pair. Inside a device every diffusion stripe of one net is strapped on m2, and the gate contacts are strapped on m2 along the edge that faces the channel. Each net of a block has one horizontal m2 track in the channel, and each strap reaches its track through a vertical m3 riser with via stacks at both ends. A riser crosses other tracks without contact, so the channel needs no other layer.
+
+In the script, a block is a table of its devices, one row a device with its sizes and nets, and a table of its risers, one line a device. The same few procedures read both, place the devices along their rows and compute every riser's position from the device sizes.
 
 Every device keeps the generator's guard ring, which is its body tie. An NMOS ring is a p-tap to the substrate and is wired to avss, which is the only net that taps the substrate. A PMOS ring is an n-tap in the device's own n-well and is wired to the body net of the schematic. This gives xmpab its well on gp, xmpf_l on fa, xmpsab on sp and the PMOS input pair on tailp. The rings of the nulling resistors are p-taps on avss, which is also the resistors' third terminal.
 
 Finger widths are the schematic's total width over its finger count (a netlist device w=80 nf=8 is drawn as 8 fingers of 10 um).
+
+Output stage
+------------
+
+The output stage is stacked from the core's bottom edge up: an m3 avss track, xmno, a channel that holds the m3 out bus, xmpo and an m3 avdd track. Each output device has four m2 straps across its stripes, alternately of its source and its drain and spread evenly along the stripes. Every stripe has an m3 riser of its own through both straps of its net, which goes down to the avss track or up to the avdd track from a source stripe, and into the out bus from a drain stripe. A supply riser also joins the guard ring that it crosses. The gate straps face the channel, and the gp and gn lines drop onto them.
+
+The nulling resistors stand beside xmpo, one at each side, and the Miller capacitors outside them. About 10 um of the PMOS row between xmpo and each resistor, and about 24 um of the NMOS row at each side of xmno, are left free for the current limiter's two replicas and six mirror devices, which are not drawn yet. The channel has room for four m2 tracks, two on each side of the out bus.
 
 Floorplan
 ---------
 
 Coordinates are in um, in the core's frame, with avss at the bottom edge.
 
-===============  ================  ===============  ==========================================================
+===============  ================  ===============  ======================================================================
 Cell             Lower left        Size             Contents
-===============  ================  ===============  ==========================================================
-ocarail_output   11.8, 0.0         124.4 x 36.3     NMOS and PMOS output devices, nulling resistors, Miller caps
-ocarail_bias     19.2, 45.3        36.9 x 48.8      reference, cascode and switch bias branches
-ocarail_classab  61.5, 40.3        36.6 x 48.8      floating pair and both diode stacks
-ocarail_summing  -0.5, 98.1        148.2 x 72.8     bottom mirror and cascodes, PMOS cascodes, top sources
-ocarail_input    -0.8, 174.9       146.1 x 49.8     NMOS pair, tail, switch and sinks, PMOS pair and switch mirror
-ocarail_core     -0.8, 0.0         148.5 x 224.7    area 33,360 um2
-===============  ================  ===============  ==========================================================
+===============  ================  ===============  ======================================================================
+ocarail_output   3.8, 0.0          140.4 x 46.4     output devices, out bus, supply tracks, nulling resistors, Miller caps
+ocarail_bias     19.2, 55.4        36.9 x 48.8      reference, cascode and switch bias branches
+ocarail_classab  61.5, 50.4        36.6 x 48.8      floating pair and both diode stacks
+ocarail_summing  -0.5, 108.2       148.2 x 72.8     bottom mirror and cascodes, PMOS cascodes, top sources
+ocarail_input    -0.8, 185.0       146.1 x 49.8     NMOS pair, tail, switch and sinks, PMOS pair and switch mirror
+ocarail_core     -0.8, 0.0         148.5 x 234.8    area 34,861 um2
+===============  ================  ===============  ======================================================================
 
 The blocks are stacked in the order of the signal path folded back on itself: the input pairs at the top, the summing stage below them with its top sources facing the input block, the bias and class-AB blocks side by side, and the output stage at the bottom. The summing stage's lower channel, which holds gp, gn, vabp and vabn, faces the class-AB block, and the class-AB block sits over the middle of the output stage.
 
-Nets between blocks run on vertical m4 lines. A line drops through a via stack onto the m2 track of its net in each block that it serves, and the track is stretched along its channel to meet the line. Lines never bend, so they never cross, and each line has an x of its own. A drop is placed only where no riser of another net crosses that track, and the script stops with an error when a drop meets one. Where one line cannot reach every block, the net has two lines joined by a track of a block that both reach (pbias joins its bias and class-AB lines on the summing stage's pbias track, and nbias joins its two lines on the input block's nbias track).
+Nets between blocks run on vertical m4 lines. A line drops through a via stack onto the track of its net in each block that it serves, and the track is stretched along its channel to meet the line. Lines never bend, so they never cross, and each line has an x of its own. A drop onto an m2 track is placed only where no riser of another net crosses that track, and the script stops with an error when a drop meets one. Where one line cannot reach every block, the net has two lines joined by a track of a block that both reach (pbias joins its bias and class-AB lines on the summing stage's pbias track, and nbias joins its two lines on the input block's nbias track).
 
 Short nets
 ----------
 
-gp and gn carry the loop. Each is one m4 line (x 77.0 and 78.8) from the summing stage's lower channel through the class-AB channel to the output channel, about 104 um long, with the drains of xmpc_r and xmnc_r, the floating pair and the output gates on the three tracks that it drops onto. out is the drains' track of the output stage, joined to both drain straps at several points along the devices, and it ends on the bottom plates of the two Miller capacitors.
+gp and gn carry the loop. Each is one m4 line (x 76.43 and 78.8) from the summing stage's lower channel through the class-AB channel to the gate strap of its output device, 105 um and 110 um long, with the drains of xmpc_r and xmnc_r and the floating pair on the two tracks that it drops onto before the gate strap. The output stage is placed at x 74.06 so that each line lies over a source stripe of its device, midway between two drain risers, where it drops onto the gate strap. out is the output stage's m3 bus, which every drain riser of both devices joins, and it reaches the bottom plates of the two Miller capacitors through m2 branches.
 
-The Miller loops are mirrored about the output pair. gp runs along the output channel to xrzp at the left edge of the PMOS output device, and the resistor's other end climbs on m4 and crosses over the top of xccp onto its top plate. gn does the same on the right through xrzn to xccn. The bottom plates face the output pair and are reached from the out track at the via3 strip along their inner edge. No m3 other than the plates themselves runs under the capacitors, and no top-level line passes over them.
+The Miller loops are mirrored about the output pair. The gate strap of xmpo runs out on m2 to xrzp at the left, and the resistor's other end climbs on m4 and crosses over the top of xccp onto its top plate. gn does the same on the right, from the gate strap of xmno through xrzn to xccn. The bottom plates face the output pair and are reached at the via3 strip along their inner edge. No m3 other than the plates themselves runs under the capacitors, and no top-level line passes over them.
 
 The folding nodes top_l and top_r are the drains of the NMOS pair and of the sinks, which meet the top sources and the PMOS cascodes on the summing stage's upper channel. bot_l and bot_r are the drains of the PMOS pair, which meet the bottom mirror and the NMOS cascodes on the summing stage's lower channel. Each of the four has one m4 line at the left edge of the core (x 5.5, 9.7, 11.9 and 15.0). fa and fb stay inside the summing stage, on the tracks of its lower channel.
 
 Supplies
 --------
 
-avdd and avss are m4 lines 1 um wide that run from the output stage to the input block and drop onto every avdd and avss track on their way. avdd has two lines (x 48.6 and 63.7) and avss two (x 43.0 and 89.5), so that every block is reached by at least one of each. In a block, avdd is the track nearest the PMOS row and avss the track nearest the NMOS row, and the source straps and guard rings reach them through their own risers. A riser from a source strap on the supply also contacts the guard ring where it crosses it.
+The output stage's metal is sized for a short of out to either rail. The current limiter, which is still to come, will hold that current to 20 mA, so every cut and wire from the stripes of xmno and xmpo to the out, avss and avdd ports is sized for 20 mA at the DC ratings of the kit's technology LEF (sky130_fd_sc_hd, layer sections) at 90 C:
+
+======  ==============================
+Layer   Rating
+======  ==============================
+mcon    0.36 mA a cut
+via1    0.29 mA a cut
+via2    0.48 mA a cut
+via3    0.48 mA a cut
+m1, m2  2.8 mA for each um of width
+m3, m4  6.8 mA for each um of width
+======  ==============================
+
+A stripe carries the current of two fingers, 1.33 mA in xmno (30 fingers) and 0.67 mA in xmpo (60 fingers). It meets each strap of its net through a column of via1 cuts (5 in xmno, 3 in xmpo) that holds the stripe's whole current, and its riser meets each strap through a column of via2 cuts (3 and 2). No strap gathers current from more than one stripe, because every stripe has its own riser. The generator covers each stripe with mcon (27 cuts in xmno, 41 in xmpo), but draws its m1 only 0.23 um wide. The straps are spread along the stripes for that reason, so that the longest stretch of m1 between a strap and the end of its stripe, or the point midway to the next strap, carries at most 0.40 mA in xmno and 0.23 mA in xmpo. The supply tracks are 3.2 um wide and the out bus 3.0 um. Each supply track has a line of the output stage's own (m4, 3.2 um wide) to its port at the core's bottom edge, joined to the track by 49 via3 cuts. The avss line is only as long as its track is wide.
+
+The other four blocks draw 0.94 mA together at the fast corners, which is 1.3 times 60 uA (bias), 250 uA (input), 350 uA (summing) and 60 uA (class-AB). They are fed from the output stage's supply tracks by m4 lines 1 um wide: avdd at x 48.6 (output, bias, summing, input) and 63.73 (output, class-AB, summing, input), avss at x 89.5 (output, class-AB, summing, input) and 43.0 (bias, summing, input). A line drops through 2 by 2 via3 onto the output stage's m3 tracks and through 2 by 2 via2 and via3 onto the m2 tracks of the other blocks. Because the two lines of a supply are joined in several blocks, the share of each drop, line and m2 track is not fixed, and each is sized for the four blocks together. The output stage's own lines and tracks carry that current too, 20.94 mA in all. In a block, avdd is the track nearest the PMOS row and avss the track nearest the NMOS row, and the source straps and guard rings reach them through risers with one cut a level. The via2 of such a riser would hold its whole block's current, and its via1 carries the share of one stripe.
+
+The tables give each path's cuts or width in the built GDS, with the current that it is sized for and the rating of what is counted. A window is x1 y1 x2 y2 in um in the core's frame. Cuts are counted inside it. A width is the metal's extent along the window's long side, which lies across the path, and a window across several risers holds several pieces of that width.
+
+=========  =============================  =====================  ===============================  ==================  ==================
+Path       Item                           Window                 Cuts or width                    Sized for           Rating
+=========  =============================  =====================  ===============================  ==================  ==================
+out, avss  xmno stripes to straps, via1   61.9 5.5 86.4 14.8     310, 5 at each of 62 crossings   1.33 mA a crossing  1.45 mA a crossing
+out, avss  xmno straps to risers, via2    61.9 5.5 86.4 14.8     186, 3 at each crossing          1.33 mA a crossing  1.44 mA a crossing
+out, avss  xmno stripe, mcon              63.6 5.2 64.0 15.2     27                               1.33 mA             9.72 mA
+out, avss  xmno stripe, m1                63.5 6.0 64.1 6.05     0.23 um                          0.40 mA             0.64 mA
+out        xmno drain risers, m3          61.9 17.0 86.4 18.0    16 of 0.4 um                     1.33 mA each        2.72 mA each
+avss       xmno source risers, m3         61.9 3.4 86.4 3.9      15 of 0.4 um                     1.33 mA each        2.72 mA each
+out, avdd  xmpo stripes to straps, via1   50.0 27.4 98.1 39.9    366, 3 at each of 122 crossings  0.67 mA a crossing  0.87 mA a crossing
+out, avdd  xmpo straps to risers, via2    50.0 27.4 98.1 39.9    244, 2 at each crossing          0.67 mA a crossing  0.96 mA a crossing
+out, avdd  xmpo stripe, mcon              51.75 26.2 52.15 41.2  41                               0.67 mA             14.76 mA
+out, avdd  xmpo stripe, m1                51.7 27.0 52.2 27.05   0.23 um                          0.23 mA             0.64 mA
+out        xmpo drain risers, m3          50.0 23.0 98.1 24.5    31 of 0.4 um                     0.67 mA each        2.72 mA each
+avdd       xmpo source risers, m3         50.0 42.5 98.1 43.0    30 of 0.4 um                     0.67 mA each        2.72 mA each
+out        out bus, m3                    74.43 18.5 74.48 22.8  3.0 um                           20 mA               20.4 mA
+avss       avss track, m3                 76.3 -0.5 76.4 3.7     3.2 um                           20.94 mA            21.76 mA
+avss       own line onto the track, via3  72.3 0.0 75.8 3.3      49                               20.94 mA            23.52 mA
+avss       own line, m4                   71.9 0.3 76.2 0.4      3.2 um                           20.94 mA            21.76 mA
+avdd       avdd track, m3                 58.1 42.7 58.2 46.9    3.2 um                           20.94 mA            21.76 mA
+avdd       own line onto the track, via3  54.3 43.1 57.8 46.4    49                               20.94 mA            23.52 mA
+avdd       own line, m4                   53.9 20.0 58.2 20.1    3.2 um                           20.94 mA            21.76 mA
+=========  =============================  =====================  ===============================  ==================  ==================
+
+====  =============================================  =========================  =============  =========  ============
+Path  Item                                           Window                     Cuts or width  Sized for  Rating
+====  =============================================  =========================  =============  =========  ============
+avdd  line at x 48.6, drop on output, via3           48.0 44.185 49.2 45.385    4              0.94 mA    1.92 mA
+avdd  line at x 48.6, drop on bias, via2, via3       48.0 76.1 49.2 77.3        4 each         0.94 mA    1.92 mA each
+avdd  line at x 48.6, drop on summing, via2, via3    48.0 152.92 49.2 154.12    4 each         0.94 mA    1.92 mA each
+avdd  line at x 48.6, drop on input, via2, via3      48.0 210.7 49.2 211.9      4 each         0.94 mA    1.92 mA each
+avdd  line at x 63.73, drop on output, via3          63.13 44.185 64.33 45.385  4              0.94 mA    1.92 mA
+avdd  line at x 63.73, drop on class-AB, via2, via3  63.13 77.1 64.33 78.3      4 each         0.94 mA    1.92 mA each
+avdd  line at x 63.73, drop on summing, via2, via3   63.13 152.92 64.33 154.12  4 each         0.94 mA    1.92 mA each
+avdd  line at x 63.73, drop on input, via2, via3     63.13 210.7 64.33 211.9    4 each         0.94 mA    1.92 mA each
+avss  line at x 89.5, drop on output, via3           88.9 1.0 90.1 2.2          4              0.94 mA    1.92 mA
+avss  line at x 89.5, drop on class-AB, via2, via3   88.9 68.1 90.1 69.3        4 each         0.94 mA    1.92 mA each
+avss  line at x 89.5, drop on summing, via2, via3    88.9 120.9 90.1 122.1      4 each         0.94 mA    1.92 mA each
+avss  line at x 89.5, drop on input, via2, via3      88.9 197.7 90.1 198.9      4 each         0.94 mA    1.92 mA each
+avss  line at x 43.0, drop on bias, via2, via3       42.4 68.1 43.6 69.3        4 each         0.94 mA    1.92 mA each
+avss  line at x 43.0, drop on summing, via2, via3    42.4 120.9 43.6 122.1      4 each         0.94 mA    1.92 mA each
+avss  line at x 43.0, drop on input, via2, via3      42.4 197.7 43.6 198.9      4 each         0.94 mA    1.92 mA each
+avdd  line at x 48.6, m4                             47.5 50.0 49.7 50.1        1.0 um         0.94 mA    6.8 mA
+avdd  line at x 63.73, m4                            62.6 48.0 64.8 48.1        1.0 um         0.94 mA    6.8 mA
+avss  line at x 89.5, m4                             88.4 48.0 90.6 48.1        1.0 um         0.94 mA    6.8 mA
+avss  line at x 43.0, m4                             41.9 106.0 44.1 106.1      1.0 um         0.94 mA    6.8 mA
+avdd  bias track, m2                                 47.4 76.0 47.45 77.4       0.4 um         0.94 mA    1.12 mA
+avss  bias track, m2                                 47.4 68.0 47.45 69.4       0.4 um         0.94 mA    1.12 mA
+avdd  class-AB track, m2                             65.0 77.0 65.05 78.4       0.4 um         0.94 mA    1.12 mA
+avss  class-AB track, m2                             88.0 68.0 88.05 69.4       0.4 um         0.94 mA    1.12 mA
+avdd  summing track, m2                              47.4 152.82 47.45 154.22   0.4 um         0.94 mA    1.12 mA
+avss  summing track, m2                              47.4 120.8 47.45 122.2     0.4 um         0.94 mA    1.12 mA
+avdd  input track, m2                                49.6 210.6 49.65 212.0     0.4 um         0.94 mA    1.12 mA
+avss  input track, m2                                47.4 197.6 47.45 199.0     0.4 um         0.94 mA    1.12 mA
+====  =============================================  =========================  =============  =========  ============
 
 Matching
 --------
@@ -72,10 +154,10 @@ The core's ports are labelled once each in the top cell. Block cells label their
 =========  =====  ==============================================
 Port       Layer  Place
 =========  =====  ==============================================
-avdd       m4     top of the avdd line at x 63.7
-avss       m4     top of the avss line at x 43.0
+avdd       m4     bottom end of its own line at x 56.06
+avss       m4     bottom end of its own line at x 74.06
 inp, inn   m2     left end of the input block's tracks
-out        m2     middle of the output stage's out track
+out        m3     middle of the out bus, x 74.06
 ibias      m4     top of the nbias line at x 29.0
 trim_up    m4     top of the top_r line
 trim_dn    m4     top of the top_l line

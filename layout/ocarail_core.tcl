@@ -326,6 +326,12 @@ proc capacitor {name x y w l top bottom {flip 0}} {
 # layer to y, ending in a via stack down to to_layer
 proc riser {device net kind x y {to_layer m2} {layer m3}} {
     lassign [pin $device $net $kind] pin_layer pin_y x1 x2
+    foreach span $::spans {
+        lassign $span other_x y1 y2 other
+        if {$other ne $net && abs($other_x - $x) < 0.7 && max($y1, min($pin_y, $y)) < min($y2, max($pin_y, $y))} {
+            error "$device: the $net riser at x $x meets the $other riser"
+        }
+    }
     if {$x < $x1 || $x > $x2} {
         wire $pin_layer [expr {min($x, $x1 + 0.2)}] $pin_y [expr {max($x, $x2 - 0.2)}] $pin_y
     }
@@ -390,8 +396,7 @@ proc channel {nets} {
 # devices left to right from x 0, pmos above the channel with their gates down,
 # nmos below it with their gates up: {fet name type w l nf drain gate source body}
 # or {matched name type w l pattern roles source body}
-proc row {side devices} {
-    set cursor 0
+proc row {side devices {cursor 0}} {
     foreach spec $devices {
         lassign $spec kind name type w l shape
         set nf [expr {$kind eq "matched" ? 2 * [string length $shape] + 2 : $shape}]
@@ -548,6 +553,48 @@ proc draw_classab {} {
     }
     tracks {avss nbias sn vabn gn gp vabp sp pbias avdd}
     ports {pbias nbias vabp vabn gp gn avdd avss}
+}
+
+# current limiter
+# beside the class-ab control on the same track heights, so that the tracks of the
+# nets that both carry join straight across
+
+proc draw_limit {} {
+    new_cell ocarail_limit
+    channel {avss nbias senp pullp gn gp pulln senn pbias avdd}
+    row above {
+        {fet xmpe p 4 0.5 1 senn senn avdd avdd}
+        {fet xmpc p 8 0.5 1 gp pullp avdd avdd}
+        {fet xmpm p 8 0.5 1 pulln senn avdd avdd}
+        {fet xmpth p 24 4 1 senn pbias avdd avdd}
+        {fet xmpd p 4 0.5 1 pullp pullp avdd avdd}
+        {fet xmpr p 3 0.5 1 senp gp avdd avdd}
+    }
+    # the nmos row shifted by 1 um keeps its risers clear of the pmos row's
+    row below {
+        {fet xmne n 2 0.5 1 pulln pulln avss avss}
+        {fet xmnr n 1 0.5 1 senn gn avss avss}
+        {fet xmnth n 10 2 1 senp nbias avss avss}
+        {fet xmnc n 4 0.5 1 gn pulln avss avss}
+        {fet xmnd n 2 0.5 1 senp senp avss avss}
+        {fet xmnm n 4 0.5 1 pullp senp avss avss}
+    } 1.0
+    wiring {
+        xmpe {senn strap 0} {senn gate left} {avdd strap 1 tap}
+        xmpc {gp strap 0} {pullp gate left} {avdd strap 1 tap}
+        xmpm {pulln strap 0} {senn gate left} {avdd strap 1 tap}
+        xmpth {senn strap 0} {pbias gate f0} {avdd strap 1 tap}
+        xmpd {pullp strap 0} {pullp gate left} {avdd strap 1 tap}
+        xmpr {senp strap 0} {gp gate left} {avdd strap 1 tap}
+        xmne {pulln strap 0} {pulln gate left} {avss strap 1 tap}
+        xmnr {senn strap 0} {gn gate left} {avss strap 1 tap}
+        xmnth {senp strap 0} {nbias gate f0} {avss strap 1 tap}
+        xmnc {gn strap 0} {pulln gate left} {avss strap 1 tap}
+        xmnd {senp strap 0} {senp gate right} {avss strap 1 tap}
+        xmnm {pullp strap 0} {senp gate left} {avss strap 1 tap}
+    }
+    tracks {avss nbias senp pullp gn gp pulln senn pbias avdd}
+    ports {nbias pbias gp gn avdd avss}
 }
 
 # bias distribution
@@ -717,7 +764,7 @@ proc draw_core {} {
 
     # the output stage at x 74.06 puts the gp and gn lines over source stripes of
     # xmpo and xmno, between two drain risers, where they drop onto the gate straps
-    foreach {block x y} {output 74.06 10.165 bias 20 68.2 classab 62 68.2 summing 0 121.0 input 0 197.8} {
+    foreach {block x y} {output 74.06 10.165 bias 20 68.2 classab 62 68.2 limit 101.6 68.2 summing 0 121.0 input 0 197.8} {
         place_block ocarail_$block $x $y
     }
 
@@ -744,6 +791,13 @@ proc draw_core {} {
         avss 43.0 1.0 2 {bias summing input}
     } {
         line $net $x $width $cuts $blocks
+    }
+
+    # the limiter's tracks joined to those of the class-ab control
+    foreach net {avss nbias gn gp pbias avdd} {
+        lassign $::track_of(ocarail_classab,$net) y - x1
+        lassign $::track_of(ocarail_limit,$net) - x2
+        wire m2 [expr {$x1 + 62}] [expr {$y + 68.2}] [expr {$x2 + 101.6}] [expr {$y + 68.2}]
     }
 
     # the output stage's own supply lines, down to the ports at the bottom edge
@@ -773,7 +827,7 @@ proc draw_core {} {
 # blocks, then the core
 
 if {[catch {
-    foreach block {output classab bias input summing} {
+    foreach block {output classab limit bias input summing} {
         draw_$block
         save ocarail_$block
     }

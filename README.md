@@ -81,7 +81,7 @@ The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of
 
 ## Layout
 
-The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`). The supply and output metal do not yet carry their worst currents. Every supply drop is a single via2 and via3 cut, so `make em` fails on 50 of the 62 paths in its table (design review R5-2) until they are redrawn.
+The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`). The output stage's metal is sized for a 20 mA short, every supply drop is a via array, and `make em` finds every one of the 85 supply and output paths in its table within the kit's current ratings on the layout of commit c608f3f.
 
 ![ocarail_core layout](doc/ocarail_core_layout.png)
 
@@ -94,7 +94,7 @@ The sign-off is `signoff`, which the project needs installed (it is not part of 
 | `make signoff` | The main job: runs every bench at the corners and mismatch samples of the specification (`signoff run signoff/ocarail.toml`), prints the results table and the verdict, then the pending list. |
 | `make test` | The unit tests of the trim procedure, its simulation tester, the look-up tables, the sizing pre-screen, the model, the datasheet generator, the current-rating check and the block supply run (pytest). |
 | `make layout` | Draws ocarail_core from layout/ocarail_core.tcl into build/layout/ocarail_core.gds. |
-| `make em` | Measures the cuts and widths of every supply and output path of the built core against its worst current and the kit's current rating, from the table in doc/layout.rst, and prints one line a path. It fails on the layout as it stands (design review R5-2). |
+| `make em` | Measures the cuts and widths of every supply and output path of the built core against its worst current and the kit's current rating, from the table in doc/layout.rst, and prints one line a path. It fails on a path whose rating is below its worst current and on a row that no longer matches the drawing. |
 | `make datasheet` | Writes doc/datasheet.md and its curves under doc/datasheet/ from the last sign-off run. On a clean clone it first draws the layout and signs off both configurations. |
 
 Other targets:

@@ -19,7 +19,7 @@ Output stage
 
 The output stage is stacked from the core's bottom edge up: an m3 avss track, xmno, a channel that holds the m3 out bus, xmpo and an m3 avdd track. Each output device has four m2 straps across its stripes, alternately of its source and its drain and spread evenly along the stripes. Every stripe has an m3 riser of its own through both straps of its net, which goes down to the avss track or up to the avdd track from a source stripe, and into the out bus from a drain stripe. A supply riser also joins the guard ring that it crosses. The gate straps face the channel, and the gp and gn lines drop onto them.
 
-The nulling resistors stand beside xmpo, one at each side, and the Miller capacitors outside them. About 10 um of the PMOS row between xmpo and each resistor, and about 24 um of the NMOS row at each side of xmno, are left free. The channel has room for four m2 tracks, two on each side of the out bus.
+The nulling resistors stand beside xmpo, one at each side, and the Miller capacitors outside them.
 
 Floorplan
 ---------
@@ -29,7 +29,7 @@ Coordinates are in um, in the core's frame, with avss at the bottom edge.
 ===============  ================  ===============  ======================================================================
 Cell             Lower left        Size             Contents
 ===============  ================  ===============  ======================================================================
-ocarail_output   3.8, 0.0          140.4 x 46.4     output devices, out bus, supply tracks, nulling resistors, Miller caps
+ocarail_output   11.8, 0.0         124.4 x 46.4     output devices, out bus, supply tracks, nulling resistors, Miller caps
 ocarail_bias     19.2, 55.4        36.9 x 48.8      reference, cascode and switch bias branches
 ocarail_classab  61.5, 50.4        36.6 x 48.8      floating pair and both diode stacks
 ocarail_limit    100.8, 55.4       32.6 x 49.8      replicas, thresholds and mirrors of both current limits

@@ -450,13 +450,11 @@ proc ports {nets {end 0}} {
 
 # output stage
 # from the bottom up: avss track, nmos, channel with the out bus, pmos, avdd track;
-# the miller branches mirrored at both sides, with room beside the output devices
-# for the current limiter
+# the miller branches mirrored at both sides
 
 proc draw_output {} {
     set rz_l 1.5
     set cc_w 28
-    set limiter_room 8.0
     set bus_y 10.5
 
     new_cell ocarail_output
@@ -466,7 +464,7 @@ proc draw_output {} {
     set avdd_y [expr {[frame xmpo y] + [frame xmpo ring_y] + 2.6}]
 
     # miller branches
-    set rz_x [grid [expr {[frame xmpo ring_x] + 4.45 + $limiter_room}]]
+    set rz_x [grid [expr {[frame xmpo ring_x] + 4.45}]]
     set rz_y [grid [expr {[frame xmpo y] - 1.5}]]
     set cc_x [grid [expr {$rz_x + 1.535 + 2.0 + $cc_w / 2.0 + 0.93}]]
     set cc_y [grid [expr {$bus_y + $cc_w / 2.0 - 8.5}]]

@@ -58,15 +58,20 @@ DUT = "xdut avdd 0 dvdd inp {inn} out ibias trim5 trim4 trim3 trim2 trim1 trim0 
 
 def closed_loop(vdd, dvdd):
     """Unity gain: the step's end levels, offset over common mode, the trim codes and noise."""
-    body = [*CODE_PINS, f"vin in 0 dc {vdd / 2:g} ac 1", "rin in inp 50", DUT.format(inn="out")]
+    body = [*CODE_PINS, f"vin in 0 dc {vdd / 2:g} ac 1 pwl(0 0.15 {vdd - 0.3:g} {vdd - 0.15:g})", "rin in inp 50",
+            DUT.format(inn="out")]
     control = [f"alter vt5 dc = {dvdd:g}"]
     for name, level in (("low", LOW), ("high", HIGH)):
         control += [f"alter vin dc = {level:g}", "op",
                     f'echo "{name}_gp = $&v(xdut.xcore.gp)"', f'echo "{name}_gn = $&v(xdut.xcore.gn)"',
                     "destroy"]
+
+    # The input ramps at 1 V/s in place of a dc sweep, whose every point would start from the
+    # junction guess and pay gmin stepping. The output lags by the rate over the unity-gain
+    # frequency, a few nV here, but a much faster ramp would read as an offset change.
     control += [f"alter vin dc = {vdd / 2:g}",
-                f"dc vin 0.15 {vdd - 0.15:g} 0.05", "let offset = v(out) - v(inp)",
-                "wrdata offset.txt offset", "destroy"]
+                f"tran 50m {vdd - 0.3:g} 0 5m", "linearize v(in) v(inp) v(out)", "let sweep = v(in)", "setscale sweep",
+                "let offset = v(out) - v(inp)", "wrdata offset.txt offset", "destroy all"]
 
     # mid code, then each bit turned over from it
     for bit in range(6):

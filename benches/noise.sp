@@ -15,6 +15,9 @@ rin in inp 50
 
 xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
 
+* the operating point never converges by Newton alone, so it goes straight to gmin stepping
+.option noopiter
+
 .control
 set num_threads=1
 noise v(out) vin lin 1 1meg 1meg

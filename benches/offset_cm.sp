@@ -10,7 +10,7 @@ xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
 
-vin in 0 {vdd/2}
+vin in 0 pwl(0 0.15 {vdd-0.3} {vdd-0.15})
 rin in inp 50
 
 xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
@@ -19,12 +19,23 @@ xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let vstop = @vdd[dc] - 0.15
-dc vin 0.15 $&vstop 0.02
+
+* The input ramps at 1 V/s in place of a dc sweep, whose every point would start from the
+* junction guess and pay gmin stepping. The output lags by the rate over the unity-gain
+* frequency, a few nV here, but a much faster ramp would read as an offset change. Steps of
+* a tenth of the 20 mV grid keep the interpolated points within 0.01 uV.
+let stop = @vdd[dc] - 0.3
+save v(in) v(inp) v(out)
+tran 20m $&stop 0 2m
+linearize v(in) v(inp) v(out)
+
+* scale named as a dc sweep's, which the datasheet expects
+let v-sweep = v(in)
+setscale v-sweep
 let offset = v(out) - v(inp)
 wrdata curve_offset_cm.txt v(inp) offset
-meas dc offset_max max offset
-meas dc offset_min min offset
+meas tran offset_max max offset
+meas tran offset_min min offset
 let change_mv = (offset_max - offset_min) * 1000
 echo "change_mv = $&change_mv"
 .endc

@@ -32,7 +32,7 @@ Every parameter comes from a block run at the same corner, on the netlist that t
      - the same set-up with the input step applied and the output driven along the path that I / C gives
      - added to the slewing current against the time from the edge
    * - vos(cm)
-     - unity gain, DC sweep of the input over 0.15 V to VDD - 0.15 V in 50 mV steps
+     - unity gain, input ramped at 1 V/s over 0.15 V to VDD - 0.15 V and read in 50 mV steps
      - closed-loop offset, referred to the input through the finite gain
    * - Trim steps
      - unity gain at mid-supply, code 32 and each bit turned over from it

@@ -132,7 +132,8 @@ def bench_deck(header, cells, vdd, dvdd, fixture=ROOT / "benches/fixture.spice",
         "xload out mid load",
     ]
     lines += [f"vcode{bit} code{bit} 0 0" for bit in range(5, -1, -1)]
-    lines += [".end"]
+    # the operating point never converges by Newton alone, so it goes straight to gmin stepping
+    lines += [".option noopiter", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -104,7 +104,7 @@ Other targets:
 | `make pex CORNER=fast_hot` | Extracts the core (`signoff extract`) and runs the loop and settle benches on the extracted core and on the schematic (which holds no wire loads since the core was drawn), printing ugb, pm, gain, gain margin, settling and slew of both side by side. |
 | `make layout-picture` | Writes doc/ocarail_core_layout.png from the built GDS. |
 | `make crossings` | The shortest benches at eleven crossings outside the five corners, recorded in doc/crossings.rst. It runs outside CI. |
-| `make trim SEED=7` | Runs the production trim on one mismatch sample at tt, 25 C, and prints the chosen code and the residual. |
+| `make trim SEED=7` | Runs the production trim on one mismatch sample at tt, 25 C, and prints the netlists that it simulates, the chosen code and the residual. Once build/layout/ocarail_core.gds exists, the core is extracted first (`signoff extract`, logs in build/trim/extract) and simulated from its extraction, as in the sign-off. Before that, the schematic is simulated. |
 | `make size CORNER=ss TEMP=-40` | Widths of every core device from the look-up tables beside the netlist's, the analytical pre-screen of poles, zero, phase margin, gain and slew at that process and temperature, and the loop and settle benches (schematic) beside it. CORNER may also name a corner of the specification. |
 | `make model CORNER=slow_hot` | The model bench at one corner: block runs of the extracted core, the model's parameters, and the model's settling, slew and final levels beside the transistors' on the same step, with its THD (doc/model.rst). |
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |

@@ -107,12 +107,16 @@ def open_loop(vdd):
 def slewing(final, gp, gn, levels):
     """Summing-stage current into the output gates, held at their settled voltages, with inp at
     the edge's end and out (tied to inn) at each level: DC current and AC capacitance."""
+    span = levels[-1] - levels[0]
     body = ["xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32",
-            f"vin inp 0 dc {final:g}", f"vout out 0 dc {levels[0]:g} ac 1",
+            f"vin inp 0 dc {final:g}", f"vout out 0 dc {levels[0]:g} ac 1 pwl(0 {levels[0]:g} {span:g} {levels[-1]:g})",
             f"vgp xdut.xcore.gp 0 {gp:.6g}", f"vgn xdut.xcore.gn 0 {gn:.6g}",
             DUT.format(inn="out")]
-    control = [f"dc vout {levels[0]:g} {levels[-1]:g} 0.1", "let current = i(vgp) + i(vgn)",
-               "wrdata slew_current.txt current", "destroy"]
+
+    # out ramps at 1 V/s in place of a dc sweep, as in the closed loop; the Miller capacitors
+    # then add about 2 pA to the held gates' current
+    control = [f"tran 100m {span:g} 0 10m", "linearize v(out) vgp#branch vgn#branch", "let sweep = v(out)",
+               "setscale sweep", "let current = i(vgp) + i(vgn)", "wrdata slew_current.txt current", "destroy all"]
     for level in levels:
         control += [f"alter vout dc = {level:g}", "ac lin 1 1meg 1meg",
                     "let capacitance = imag(i(vgp) + i(vgn)) / (2 * pi * 1e6)",

@@ -96,7 +96,7 @@ Before and after, from ``signoff sim`` on the extracted core (samples 1 and 2 ar
      - below 0.01 uV
      - 0.046 uV
 
-The model bench's closed-loop deck now ramps its input in the same way, at 1 V/s, read at 50 mV steps. At tt on the extracted core its deck took 14 s instead of 69 s and the whole bench 190 s instead of 250 s, with other runs sharing the machine. Every figure that the bench prints was unchanged, and its offset curve moved by at most 0.053 uV. The bench's two slewing decks still hold a dc sweep of the output over 25 points, and each point pays gmin stepping.
+The model bench's closed-loop deck now ramps its input in the same way, at 1 V/s, read at 50 mV steps. At tt on the extracted core its deck took 14 s instead of 69 s and the whole bench 190 s instead of 250 s, with other runs sharing the machine. Every figure that the bench prints was unchanged, and its offset curve moved by at most 0.053 uV. Its two slewing decks, which swept the output over 25 points with the output gates held, now ramp the output at 1 V/s in the same way. On the extracted core with the current limiter, at tt, the whole bench then took 159 s against 188 s with the output sweep, on a machine shared with one other run. Every printed figure was unchanged, and the slewing current moved by at most 0.09 % (72 nA at 0.4 V, where it rises most steeply).
 
 Operating points (op, ac, noise and the start of a transient) still need gmin stepping. ``.option noopiter`` skips the Newton iterations that fail before it. It was tried at tt on the extracted core, with and without, on a quiet machine. The times are the ngspice wall time of one run unless the table says otherwise.
 

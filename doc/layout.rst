@@ -32,7 +32,7 @@ Cell             Lower left        Size             Contents
 ocarail_output   11.8, 0.0         124.4 x 46.4     output devices, out bus, supply tracks, nulling resistors, Miller caps
 ocarail_bias     19.2, 55.4        36.9 x 48.8      reference, cascode and switch bias branches
 ocarail_classab  61.5, 50.4        36.6 x 48.8      floating pair and both diode stacks
-ocarail_limit    100.8, 55.4       32.6 x 49.8      replicas, thresholds and mirrors of both current limits
+ocarail_limit    100.8, 55.4       37.6 x 49.8      replicas, thresholds and mirrors of both current limits
 ocarail_summing  -0.5, 108.2       148.2 x 72.8     bottom mirror and cascodes, PMOS cascodes, top sources
 ocarail_input    -0.8, 185.0       146.1 x 49.8     NMOS pair, tail, switch and sinks, PMOS pair and switch mirror
 ocarail_core     -0.8, 0.0         148.5 x 234.8    area 34,861 um2

@@ -561,35 +561,35 @@ proc draw_limit {} {
     new_cell ocarail_limit
     channel {avss nbias senp pullp gn gp pulln senn pbias avdd}
     row above {
-        {fet xmpe p 4 0.5 1 senn senn avdd avdd}
-        {fet xmpc p 8 0.5 1 gp pullp avdd avdd}
-        {fet xmpm p 8 0.5 1 pulln senn avdd avdd}
-        {fet xmpth p 24 4 1 senn pbias avdd avdd}
-        {fet xmpd p 4 0.5 1 pullp pullp avdd avdd}
         {fet xmpr p 3 0.5 1 senp gp avdd avdd}
+        {fet xmpc p 8 0.5 1 gp pullp avdd avdd}
+        {fet xmpth p 24 4 2 senn pbias avdd avdd}
+        {fet xmpm p 8 0.5 2 pulln senn avdd avdd}
+        {fet xmpd p 4 0.5 1 pullp pullp avdd avdd}
+        {fet xmpe p 4 0.5 1 senn senn avdd avdd}
     }
-    # the nmos row shifted by 1 um keeps its risers clear of the pmos row's
     row below {
-        {fet xmne n 2 0.5 1 pulln pulln avss avss}
-        {fet xmnr n 1 0.5 1 senn gn avss avss}
-        {fet xmnth n 10 2 1 senp nbias avss avss}
-        {fet xmnc n 4 0.5 1 gn pulln avss avss}
         {fet xmnd n 2 0.5 1 senp senp avss avss}
-        {fet xmnm n 4 0.5 1 pullp senp avss avss}
-    } 1.0
+        {fet xmnc n 4 0.5 1 gn pulln avss avss}
+        {fet xmnr n 1 0.5 1 senn gn avss avss}
+        {fet xmne n 2 0.5 1 pulln pulln avss avss}
+        {fet xmnm n 8 0.5 1 pullp senp avss avss}
+        {fet xmnth n 10 2 3 senp nbias avss avss}
+    }
+    # gate risers on the side that keeps them clear of the other row's risers
     wiring {
-        xmpe {senn strap 0} {senn gate left} {avdd strap 1 tap}
-        xmpc {gp strap 0} {pullp gate left} {avdd strap 1 tap}
-        xmpm {pulln strap 0} {senn gate left} {avdd strap 1 tap}
-        xmpth {senn strap 0} {pbias gate f0} {avdd strap 1 tap}
-        xmpd {pullp strap 0} {pullp gate left} {avdd strap 1 tap}
         xmpr {senp strap 0} {gp gate left} {avdd strap 1 tap}
-        xmne {pulln strap 0} {pulln gate left} {avss strap 1 tap}
-        xmnr {senn strap 0} {gn gate left} {avss strap 1 tap}
-        xmnth {senp strap 0} {nbias gate f0} {avss strap 1 tap}
-        xmnc {gn strap 0} {pulln gate left} {avss strap 1 tap}
+        xmpc {gp strap 0} {pullp gate left} {avdd strap 1 tap}
+        xmpth {senn strap 0} {pbias gate f0} {avdd strap 1 tap}
+        xmpm {pulln strap 0} {senn gate right} {avdd strap 1 tap}
+        xmpd {pullp strap 0} {pullp gate left} {avdd strap 1 tap}
+        xmpe {senn strap 0} {senn gate left} {avdd strap 1 tap}
         xmnd {senp strap 0} {senp gate right} {avss strap 1 tap}
+        xmnc {gn strap 0} {pulln gate right} {avss strap 1 tap}
+        xmnr {senn strap 0} {gn gate left} {avss strap 1 tap}
+        xmne {pulln strap 0} {pulln gate left} {avss strap 1 tap}
         xmnm {pullp strap 0} {senp gate left} {avss strap 1 tap}
+        xmnth {senp strap 0} {nbias gate f0} {avss strap 1 tap}
     }
     tracks {avss nbias senp pullp gn gp pulln senn pbias avdd}
     ports {nbias pbias gp gn avdd avss}

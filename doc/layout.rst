@@ -89,38 +89,38 @@ met3, met4  6.8 mA per um of width
 Worst currents
 ~~~~~~~~~~~~~~
 
-The output path and the output devices' source paths carry the short-circuit current. Their metal is sized for 20 mA, the limit of the short_circuit row, and the table holds the highest current that the short bench measured, 14.645 mA at slow_cold with out shorted to avdd. The figures below are the bench's current_ma from `signoff sim signoff/ocarail.toml short --corner C` at each corner on commit c608f3f, which simulates the extracted core.
+The output path and the output devices' source paths carry the short-circuit current. Their metal is sized for 20 mA, the limit of the short_circuit row, and the table holds the highest current that the short bench measured, 15.582 mA at slow_cold with out shorted to avss. The figures below are the bench's current_ma from the short bench in `signoff run signoff/ocarail.toml` at each corner on the extracted core, with the limiter of commit f8db258.
 
 =========  ================  ================
 Corner     out to avss (mA)  out to avdd (mA)
 =========  ================  ================
-tt         12.813            13.380
-slow_cold  13.590            14.645
-slow_hot   13.382            14.190
-fast_cold  12.123            12.710
-fast_hot   12.008            12.167
+tt         14.870            12.455
+slow_cold  15.582            13.638
+slow_hot   15.189            13.087
+fast_cold  14.370            11.910
+fast_hot   14.133            11.347
 =========  ================  ================
 
 The other currents of the table follow from it and from the blocks' own currents by one rule. A path carries the sum of the worst currents of everything that it feeds, and no credit is taken for parallel paths:
 
 * A stripe of an output device carries two fingers' share of the short-circuit current (2/30 in xmno, 2/60 in xmpo). One interior stripe of each net is checked against that share through a single strap crossing, and its longest stretch of m1 against the part of the share that the stretch serves. Every stripe of the net is also checked together against the whole short-circuit current, and so is the out bus on either side of the port.
 * The output stage's supply tracks, its own lines and their via3 carry the short-circuit current and the other five blocks' currents, which reach the ports only through them.
-* The four lines, their drops, and the summing and input tracks that join two lines form a mesh on each supply, so each of them carries the sum over the five blocks (0.789 mA on avdd, 0.758 mA on avss).
+* The four lines, their drops, and the summing and input tracks that join two lines form a mesh on each supply, so each of them carries the sum over the five blocks (0.780 mA on avdd, 0.751 mA on avss).
 * The bias block's tracks and drops carry the bias block's current. The class-AB control's carry the class-AB control's and the limiter's together, and the limiter's tracks and its joins to the class-AB control carry the limiter's.
 
 Because both avdd lines drop onto the output stage's avdd track, the mesh also lies in parallel with that track between x 48.6 and 63.73 and takes a small share of the output current, which is not counted.
 
-The block currents come from `make supply-currents` (ocarail/supply.py), which runs the schematic with a zero-volt source in each block's avdd and avss, in unity gain with the bench load and trim code 32, while inp ramps from 0 V to VDD in 60 us. Each figure is the highest over the ramp and over the five corners, rounded up to 1 uA. The run was made on the circuits of commit c608f3f. It holds no short, so the limiter's current while it acts is not in its figures. The output stage's own figures lie below the short-circuit current and are not used.
+The block currents come from `make supply-currents` (ocarail/supply.py), which runs the schematic with a zero-volt source in each block's avdd and avss, in unity gain with the bench load and trim code 32, while inp ramps from 0 V to VDD in 60 us. Each figure is the highest over the ramp and over the five corners, rounded up to 1 uA. The run was made on the circuits of commit f8db258. It holds no short, so the limiter's current while it acts is not in its figures. The output stage's own figures lie below the short-circuit current and are not used.
 
 ===============  =========  =========  =======  =========  =========  =======
 Block            avdd (mA)  Corner     inp (V)  avss (mA)  Corner     inp (V)
 ===============  =========  =========  =======  =========  =========  =======
-ocarail_bias     0.044      fast_cold  1.24     0.054      fast_cold  1.27
-ocarail_classab  0.033      fast_cold  1.23     0.033      fast_cold  1.24
-ocarail_limit    0.096      fast_cold  3.60     0.078      fast_hot   0.00
-ocarail_summing  0.340      fast_cold  1.22     0.315      fast_cold  0.10
-ocarail_input    0.276      fast_hot   0.00     0.278      fast_hot   0.04
-ocarail_output   1.180      fast_hot   3.25     1.031      fast_hot   0.41
+ocarail_bias     0.044      fast_cold  3.57     0.055      fast_cold  3.57
+ocarail_classab  0.033      fast_cold  3.57     0.033      fast_cold  3.57
+ocarail_limit    0.085      fast_cold  3.60     0.070      fast_hot   0.00
+ocarail_summing  0.342      fast_cold  3.57     0.315      fast_cold  0.03
+ocarail_input    0.276      fast_hot   0.00     0.278      fast_hot   0.00
+ocarail_output   1.207      fast_hot   3.39     1.031      fast_hot   0.41
 ===============  =========  =========  =======  =========  =========  =======
 
 The m2 straps along the output devices, which spread the current between their risers, the supply risers inside the other blocks, and the contacts of the kit's generated devices other than the output stripes' mcon are not in the table. A supply riser of another block has one via2 cut, rated 0.48 mA, which is more than the whole current of any of those blocks in the supply run.
@@ -132,96 +132,96 @@ The check
 
 A path lies in one or more windows, each given in the core's um as x1 y1 x2 y2 and separated by semicolons. On a via layer, the cuts whose centre lies in a window are counted, and a cut drawn twice at one place counts once. On a metal layer, a window is laid across the path with its long side across the current, and the narrowest total width of metal along that side is taken, so a window over several parallel risers adds their widths. The figures of a row's windows are added. The rating is the drawn figure times the layer's rating.
 
-On the layout of commit c608f3f, all 85 paths pass. The out bus comes closest to its rating, at 72 %, followed by the output stage's supply tracks and own lines at 71 %.
+On the layout of commit f8db258, all 85 paths pass. The out bus comes closest to its rating, at 76 %, followed by the output stage's supply tracks and own lines at 75 %.
 
 .. csv-table:: Current ratings
    :header: Path, Layer, Window (um), Drawn, Current (mA), Source, Rating (mA)
 
-   xmno_drain_stripe_mcon, mcon, 63.59 5.2 63.99 15.15, 27 cuts, 0.977, "short slow_cold, a stripe", 9.72
-   xmno_drain_stripe_m1, met1, 63.39 7.9 64.19 7.95, 0.23 um, 0.286, "short slow_cold, m1 stretch", 0.64
-   xmno_drain_stripe_via1, via, 63.49 8 64.09 9.9, 5 cuts, 0.977, "short slow_cold, a stripe", 1.45
-   xmno_drain_stripe_via2, via2, 63.49 8 64.09 9.9, 3 cuts, 0.977, "short slow_cold, a stripe", 1.44
-   xmno_drain_stripe_riser, met3, 63.39 17.5 64.19 17.55, 0.40 um, 0.977, "short slow_cold, a stripe", 2.72
-   xmno_drain_via1, via, 61.9 8 86.2 9.9, 80 cuts, 14.645, short slow_cold, 23.20
-   xmno_drain_via2, via2, 61.9 8 86.2 9.9, 48 cuts, 14.645, short slow_cold, 23.04
-   xmno_drain_risers, met3, 61.9 17.5 86.3 17.55, 6.40 um, 14.645, short slow_cold, 43.52
-   xmpo_drain_stripe_mcon, mcon, 51.74 26.2 52.14 41.15, 41 cuts, 0.489, "short slow_cold, a stripe", 14.76
-   xmpo_drain_stripe_m1, met1, 51.54 36.3 52.34 36.35, 0.23 um, 0.167, "short slow_cold, m1 stretch", 0.64
-   xmpo_drain_stripe_via1, via, 51.64 35 52.24 36.1, 3 cuts, 0.489, "short slow_cold, a stripe", 0.87
-   xmpo_drain_stripe_via2, via2, 51.64 35 52.24 36.1, 2 cuts, 0.489, "short slow_cold, a stripe", 0.96
-   xmpo_drain_stripe_riser, met3, 51.54 23.5 52.34 23.55, 0.40 um, 0.489, "short slow_cold, a stripe", 2.72
-   xmpo_drain_via1, via, 50 35 98.1 36.1, 93 cuts, 14.645, short slow_cold, 26.97
-   xmpo_drain_via2, via2, 50 35 98.1 36.1, 62 cuts, 14.645, short slow_cold, 29.76
-   xmpo_drain_risers, met3, 50 23.5 98.1 23.55, 12.40 um, 14.645, short slow_cold, 84.32
-   out_bus_left, met3, 73.6 18.515 73.65 22.815, 3.00 um, 14.645, short slow_cold, 20.40
-   out_bus_right, met3, 74.4 18.515 74.45 22.815, 3.00 um, 14.645, short slow_cold, 20.40
-   xmno_source_stripe_mcon, mcon, 62.8 5.2 63.2 15.15, 27 cuts, 0.977, "short slow_cold, a stripe", 9.72
-   xmno_source_stripe_m1, met1, 62.6 12.4 63.4 12.45, 0.23 um, 0.286, "short slow_cold, m1 stretch", 0.64
-   xmno_source_stripe_via1, via, 62.7 10.3 63.3 12.5, 5 cuts, 0.977, "short slow_cold, a stripe", 1.45
-   xmno_source_stripe_via2, via2, 62.7 10.3 63.3 12.5, 3 cuts, 0.977, "short slow_cold, a stripe", 1.44
-   xmno_source_stripe_riser, met3, 62.6 3.6 63.4 3.65, 0.40 um, 0.977, "short slow_cold, a stripe", 2.72
-   xmno_source_via1, via, 62.6 10.3 85.5 12.5, 75 cuts, 14.645, short slow_cold, 21.75
-   xmno_source_via2, via2, 62.6 10.3 85.5 12.5, 45 cuts, 14.645, short slow_cold, 21.60
-   xmno_source_risers, met3, 62.6 3.6 85.5 3.65, 6.00 um, 14.645, short slow_cold, 40.80
-   xmpo_source_stripe_mcon, mcon, 50.95 26.2 51.35 41.15, 41 cuts, 0.489, "short slow_cold, a stripe", 14.76
-   xmpo_source_stripe_m1, met1, 50.75 31 51.55 31.05, 0.23 um, 0.167, "short slow_cold, m1 stretch", 0.64
-   xmpo_source_stripe_via1, via, 50.85 31.2 51.45 32.4, 3 cuts, 0.489, "short slow_cold, a stripe", 0.87
-   xmpo_source_stripe_via2, via2, 50.85 31.2 51.45 32.4, 2 cuts, 0.489, "short slow_cold, a stripe", 0.96
-   xmpo_source_stripe_riser, met3, 50.75 42.6 51.55 42.65, 0.40 um, 0.489, "short slow_cold, a stripe", 2.72
-   xmpo_source_via1, via, 50.8 31.2 97.4 32.4, 90 cuts, 14.645, short slow_cold, 26.10
-   xmpo_source_via2, via2, 50.8 31.2 97.4 32.4, 60 cuts, 14.645, short slow_cold, 28.80
-   xmpo_source_risers, met3, 50.8 42.6 97.4 42.65, 12.00 um, 14.645, short slow_cold, 81.60
-   output_avss_track_left, met3, 71.7 -0.5 71.75 3.7, 3.20 um, 15.403, short slow_cold and supply run, 21.76
-   output_avss_track_right, met3, 76.3 -0.5 76.35 3.7, 3.20 um, 15.403, short slow_cold and supply run, 21.76
-   output_avss_drop, via3, 72.31 0 75.81 3.3, 49 cuts, 15.403, short slow_cold and supply run, 23.52
-   output_avss_line, met4, 71.91 0.3 76.21 0.35, 3.20 um, 15.403, short slow_cold and supply run, 21.76
-   output_avdd_track_left, met3, 53.45 42.685 53.5 46.885, 3.20 um, 15.434, short slow_cold and supply run, 21.76
-   output_avdd_track_right, met3, 58.1 42.685 58.15 46.885, 3.20 um, 15.434, short slow_cold and supply run, 21.76
-   output_avdd_drop, via3, 54.31 43.085 57.81 46.485, 49 cuts, 15.434, short slow_cold and supply run, 23.52
-   output_avdd_line, met4, 53.91 20 58.21 20.05, 3.20 um, 15.434, short slow_cold and supply run, 21.76
-   avdd_line_48.6, met4, 47.5 60 49.7 60.05, 1.00 um, 0.789, "supply run, five blocks", 6.80
-   avdd_line_63.73, met4, 62.63 60 64.83 60.05, 1.00 um, 0.789, "supply run, five blocks", 6.80
-   avss_line_89.5, met4, 88.4 50 90.6 50.05, 1.00 um, 0.758, "supply run, five blocks", 6.80
-   avss_line_43.0, met4, 41.9 160 44.1 160.05, 1.00 um, 0.758, "supply run, five blocks", 6.80
-   output_avdd_drop_48.6_via3, via3, 48 44.185 49.2 45.385, 4 cuts, 0.789, "supply run, five blocks", 1.92
+   xmno_drain_stripe_mcon, mcon, 63.59 5.2 63.99 15.15, 27 cuts, 1.039, "short slow_cold, a stripe", 9.72
+   xmno_drain_stripe_m1, met1, 63.39 7.9 64.19 7.95, 0.23 um, 0.304, "short slow_cold, m1 stretch", 0.64
+   xmno_drain_stripe_via1, via, 63.49 8 64.09 9.9, 5 cuts, 1.039, "short slow_cold, a stripe", 1.45
+   xmno_drain_stripe_via2, via2, 63.49 8 64.09 9.9, 3 cuts, 1.039, "short slow_cold, a stripe", 1.44
+   xmno_drain_stripe_riser, met3, 63.39 17.5 64.19 17.55, 0.40 um, 1.039, "short slow_cold, a stripe", 2.72
+   xmno_drain_via1, via, 61.9 8 86.2 9.9, 80 cuts, 15.582, short slow_cold, 23.20
+   xmno_drain_via2, via2, 61.9 8 86.2 9.9, 48 cuts, 15.582, short slow_cold, 23.04
+   xmno_drain_risers, met3, 61.9 17.5 86.3 17.55, 6.40 um, 15.582, short slow_cold, 43.52
+   xmpo_drain_stripe_mcon, mcon, 51.74 26.2 52.14 41.15, 41 cuts, 0.519, "short slow_cold, a stripe", 14.76
+   xmpo_drain_stripe_m1, met1, 51.54 36.3 52.34 36.35, 0.23 um, 0.178, "short slow_cold, m1 stretch", 0.64
+   xmpo_drain_stripe_via1, via, 51.64 35 52.24 36.1, 3 cuts, 0.519, "short slow_cold, a stripe", 0.87
+   xmpo_drain_stripe_via2, via2, 51.64 35 52.24 36.1, 2 cuts, 0.519, "short slow_cold, a stripe", 0.96
+   xmpo_drain_stripe_riser, met3, 51.54 23.5 52.34 23.55, 0.40 um, 0.519, "short slow_cold, a stripe", 2.72
+   xmpo_drain_via1, via, 50 35 98.1 36.1, 93 cuts, 15.582, short slow_cold, 26.97
+   xmpo_drain_via2, via2, 50 35 98.1 36.1, 62 cuts, 15.582, short slow_cold, 29.76
+   xmpo_drain_risers, met3, 50 23.5 98.1 23.55, 12.40 um, 15.582, short slow_cold, 84.32
+   out_bus_left, met3, 73.6 18.515 73.65 22.815, 3.00 um, 15.582, short slow_cold, 20.40
+   out_bus_right, met3, 74.4 18.515 74.45 22.815, 3.00 um, 15.582, short slow_cold, 20.40
+   xmno_source_stripe_mcon, mcon, 62.8 5.2 63.2 15.15, 27 cuts, 1.039, "short slow_cold, a stripe", 9.72
+   xmno_source_stripe_m1, met1, 62.6 12.4 63.4 12.45, 0.23 um, 0.304, "short slow_cold, m1 stretch", 0.64
+   xmno_source_stripe_via1, via, 62.7 10.3 63.3 12.5, 5 cuts, 1.039, "short slow_cold, a stripe", 1.45
+   xmno_source_stripe_via2, via2, 62.7 10.3 63.3 12.5, 3 cuts, 1.039, "short slow_cold, a stripe", 1.44
+   xmno_source_stripe_riser, met3, 62.6 3.6 63.4 3.65, 0.40 um, 1.039, "short slow_cold, a stripe", 2.72
+   xmno_source_via1, via, 62.6 10.3 85.5 12.5, 75 cuts, 15.582, short slow_cold, 21.75
+   xmno_source_via2, via2, 62.6 10.3 85.5 12.5, 45 cuts, 15.582, short slow_cold, 21.60
+   xmno_source_risers, met3, 62.6 3.6 85.5 3.65, 6.00 um, 15.582, short slow_cold, 40.80
+   xmpo_source_stripe_mcon, mcon, 50.95 26.2 51.35 41.15, 41 cuts, 0.519, "short slow_cold, a stripe", 14.76
+   xmpo_source_stripe_m1, met1, 50.75 31 51.55 31.05, 0.23 um, 0.178, "short slow_cold, m1 stretch", 0.64
+   xmpo_source_stripe_via1, via, 50.85 31.2 51.45 32.4, 3 cuts, 0.519, "short slow_cold, a stripe", 0.87
+   xmpo_source_stripe_via2, via2, 50.85 31.2 51.45 32.4, 2 cuts, 0.519, "short slow_cold, a stripe", 0.96
+   xmpo_source_stripe_riser, met3, 50.75 42.6 51.55 42.65, 0.40 um, 0.519, "short slow_cold, a stripe", 2.72
+   xmpo_source_via1, via, 50.8 31.2 97.4 32.4, 90 cuts, 15.582, short slow_cold, 26.10
+   xmpo_source_via2, via2, 50.8 31.2 97.4 32.4, 60 cuts, 15.582, short slow_cold, 28.80
+   xmpo_source_risers, met3, 50.8 42.6 97.4 42.65, 12.00 um, 15.582, short slow_cold, 81.60
+   output_avss_track_left, met3, 71.7 -0.5 71.75 3.7, 3.20 um, 16.333, short slow_cold and supply run, 21.76
+   output_avss_track_right, met3, 76.3 -0.5 76.35 3.7, 3.20 um, 16.333, short slow_cold and supply run, 21.76
+   output_avss_drop, via3, 72.31 0 75.81 3.3, 49 cuts, 16.333, short slow_cold and supply run, 23.52
+   output_avss_line, met4, 71.91 0.3 76.21 0.35, 3.20 um, 16.333, short slow_cold and supply run, 21.76
+   output_avdd_track_left, met3, 53.45 42.685 53.5 46.885, 3.20 um, 16.362, short slow_cold and supply run, 21.76
+   output_avdd_track_right, met3, 58.1 42.685 58.15 46.885, 3.20 um, 16.362, short slow_cold and supply run, 21.76
+   output_avdd_drop, via3, 54.31 43.085 57.81 46.485, 49 cuts, 16.362, short slow_cold and supply run, 23.52
+   output_avdd_line, met4, 53.91 20 58.21 20.05, 3.20 um, 16.362, short slow_cold and supply run, 21.76
+   avdd_line_48.6, met4, 47.5 60 49.7 60.05, 1.00 um, 0.780, "supply run, five blocks", 6.80
+   avdd_line_63.73, met4, 62.63 60 64.83 60.05, 1.00 um, 0.780, "supply run, five blocks", 6.80
+   avss_line_89.5, met4, 88.4 50 90.6 50.05, 1.00 um, 0.751, "supply run, five blocks", 6.80
+   avss_line_43.0, met4, 41.9 160 44.1 160.05, 1.00 um, 0.751, "supply run, five blocks", 6.80
+   output_avdd_drop_48.6_via3, via3, 48 44.185 49.2 45.385, 4 cuts, 0.780, "supply run, five blocks", 1.92
    bias_avdd_drop_48.6_via2, via2, 48 76.1 49.2 77.3, 4 cuts, 0.044, "supply run, bias", 1.92
    bias_avdd_drop_48.6_via3, via3, 48 76.1 49.2 77.3, 4 cuts, 0.044, "supply run, bias", 1.92
-   summing_avdd_drop_48.6_via2, via2, 48 152.92 49.2 154.12, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   summing_avdd_drop_48.6_via3, via3, 48 152.92 49.2 154.12, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   input_avdd_drop_48.6_via2, via2, 48 210.7 49.2 211.9, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   input_avdd_drop_48.6_via3, via3, 48 210.7 49.2 211.9, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   output_avdd_drop_63.73_via3, via3, 63.13 44.185 64.33 45.385, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   classab_avdd_drop_63.73_via2, via2, 63.13 77.1 64.33 78.3, 4 cuts, 0.129, "supply run, class-AB and limiter", 1.92
-   classab_avdd_drop_63.73_via3, via3, 63.13 77.1 64.33 78.3, 4 cuts, 0.129, "supply run, class-AB and limiter", 1.92
-   summing_avdd_drop_63.73_via2, via2, 63.13 152.92 64.33 154.12, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   summing_avdd_drop_63.73_via3, via3, 63.13 152.92 64.33 154.12, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   input_avdd_drop_63.73_via2, via2, 63.13 210.7 64.33 211.9, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   input_avdd_drop_63.73_via3, via3, 63.13 210.7 64.33 211.9, 4 cuts, 0.789, "supply run, five blocks", 1.92
-   output_avss_drop_89.5_via3, via3, 88.9 1 90.1 2.2, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   classab_avss_drop_89.5_via2, via2, 88.9 68.1 90.1 69.3, 4 cuts, 0.111, "supply run, class-AB and limiter", 1.92
-   classab_avss_drop_89.5_via3, via3, 88.9 68.1 90.1 69.3, 4 cuts, 0.111, "supply run, class-AB and limiter", 1.92
-   summing_avss_drop_89.5_via2, via2, 88.9 120.9 90.1 122.1, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   summing_avss_drop_89.5_via3, via3, 88.9 120.9 90.1 122.1, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   input_avss_drop_89.5_via2, via2, 88.9 197.7 90.1 198.9, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   input_avss_drop_89.5_via3, via3, 88.9 197.7 90.1 198.9, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   bias_avss_drop_43.0_via2, via2, 42.4 68.1 43.6 69.3, 4 cuts, 0.054, "supply run, bias", 1.92
-   bias_avss_drop_43.0_via3, via3, 42.4 68.1 43.6 69.3, 4 cuts, 0.054, "supply run, bias", 1.92
-   summing_avss_drop_43.0_via2, via2, 42.4 120.9 43.6 122.1, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   summing_avss_drop_43.0_via3, via3, 42.4 120.9 43.6 122.1, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   input_avss_drop_43.0_via2, via2, 42.4 197.7 43.6 198.9, 4 cuts, 0.758, "supply run, five blocks", 1.92
-   input_avss_drop_43.0_via3, via3, 42.4 197.7 43.6 198.9, 4 cuts, 0.758, "supply run, five blocks", 1.92
+   summing_avdd_drop_48.6_via2, via2, 48 152.92 49.2 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   summing_avdd_drop_48.6_via3, via3, 48 152.92 49.2 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   input_avdd_drop_48.6_via2, via2, 48 210.7 49.2 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   input_avdd_drop_48.6_via3, via3, 48 210.7 49.2 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   output_avdd_drop_63.73_via3, via3, 63.13 44.185 64.33 45.385, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   classab_avdd_drop_63.73_via2, via2, 63.13 77.1 64.33 78.3, 4 cuts, 0.118, "supply run, class-AB and limiter", 1.92
+   classab_avdd_drop_63.73_via3, via3, 63.13 77.1 64.33 78.3, 4 cuts, 0.118, "supply run, class-AB and limiter", 1.92
+   summing_avdd_drop_63.73_via2, via2, 63.13 152.92 64.33 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   summing_avdd_drop_63.73_via3, via3, 63.13 152.92 64.33 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   input_avdd_drop_63.73_via2, via2, 63.13 210.7 64.33 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   input_avdd_drop_63.73_via3, via3, 63.13 210.7 64.33 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   output_avss_drop_89.5_via3, via3, 88.9 1 90.1 2.2, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   classab_avss_drop_89.5_via2, via2, 88.9 68.1 90.1 69.3, 4 cuts, 0.103, "supply run, class-AB and limiter", 1.92
+   classab_avss_drop_89.5_via3, via3, 88.9 68.1 90.1 69.3, 4 cuts, 0.103, "supply run, class-AB and limiter", 1.92
+   summing_avss_drop_89.5_via2, via2, 88.9 120.9 90.1 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   summing_avss_drop_89.5_via3, via3, 88.9 120.9 90.1 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   input_avss_drop_89.5_via2, via2, 88.9 197.7 90.1 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   input_avss_drop_89.5_via3, via3, 88.9 197.7 90.1 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   bias_avss_drop_43.0_via2, via2, 42.4 68.1 43.6 69.3, 4 cuts, 0.055, "supply run, bias", 1.92
+   bias_avss_drop_43.0_via3, via3, 42.4 68.1 43.6 69.3, 4 cuts, 0.055, "supply run, bias", 1.92
+   summing_avss_drop_43.0_via2, via2, 42.4 120.9 43.6 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   summing_avss_drop_43.0_via3, via3, 42.4 120.9 43.6 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   input_avss_drop_43.0_via2, via2, 42.4 197.7 43.6 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   input_avss_drop_43.0_via3, via3, 42.4 197.7 43.6 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
    bias_avdd_track, met2, 47.2 76 47.25 77.4, 0.40 um, 0.044, "supply run, bias", 1.12
-   bias_avss_track, met2, 42.3 68 42.35 69.4, 0.40 um, 0.054, "supply run, bias", 1.12
-   classab_avdd_track, met2, 65 77 65.05 78.4, 0.40 um, 0.129, "supply run, class-AB and limiter", 1.12
-   classab_avss_track, met2, 86 68 86.05 69.4, 0.40 um, 0.111, "supply run, class-AB and limiter", 1.12
-   limit_avdd_join, met2, 99 77 99.05 78.4, 0.40 um, 0.096, "supply run, limiter", 1.12
-   limit_avss_join, met2, 100 68 100.05 69.4, 0.40 um, 0.078, "supply run, limiter", 1.12
-   limit_avdd_track, met2, 105.5 77 105.55 78.4, 0.40 um, 0.096, "supply run, limiter", 1.12
-   limit_avss_track, met2, 106.5 68 106.55 69.4, 0.40 um, 0.078, "supply run, limiter", 1.12
-   summing_avdd_track, met2, 56 152.82 56.05 154.22, 0.40 um, 0.789, "supply run, five blocks", 1.12
-   summing_avss_track, met2, 65 120.8 65.05 122.2, 0.40 um, 0.758, "supply run, five blocks", 1.12
-   input_avdd_track, met2, 56 210.6 56.05 212, 0.40 um, 0.789, "supply run, five blocks", 1.12
-   input_avss_track, met2, 66 197.6 66.05 199, 0.40 um, 0.758, "supply run, five blocks", 1.12
+   bias_avss_track, met2, 42.3 68 42.35 69.4, 0.40 um, 0.055, "supply run, bias", 1.12
+   classab_avdd_track, met2, 65 77 65.05 78.4, 0.40 um, 0.118, "supply run, class-AB and limiter", 1.12
+   classab_avss_track, met2, 86 68 86.05 69.4, 0.40 um, 0.103, "supply run, class-AB and limiter", 1.12
+   limit_avdd_join, met2, 99 77 99.05 78.4, 0.40 um, 0.085, "supply run, limiter", 1.12
+   limit_avss_join, met2, 100 68 100.05 69.4, 0.40 um, 0.070, "supply run, limiter", 1.12
+   limit_avdd_track, met2, 105.5 77 105.55 78.4, 0.40 um, 0.085, "supply run, limiter", 1.12
+   limit_avss_track, met2, 106.5 68 106.55 69.4, 0.40 um, 0.070, "supply run, limiter", 1.12
+   summing_avdd_track, met2, 56 152.82 56.05 154.22, 0.40 um, 0.780, "supply run, five blocks", 1.12
+   summing_avss_track, met2, 65 120.8 65.05 122.2, 0.40 um, 0.751, "supply run, five blocks", 1.12
+   input_avdd_track, met2, 56 210.6 56.05 212, 0.40 um, 0.780, "supply run, five blocks", 1.12
+   input_avss_track, met2, 66 197.6 66.05 199, 0.40 um, 0.751, "supply run, five blocks", 1.12
 
 Matching
 --------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation. Each finding below is listed with the case that fails, its severity, the fix as built, and the run that covers it. The first cut was reviewed again from its netlists and waveforms, with short simulations at the worst corners (R3). The repair of R3-6 and R3-7 was then reviewed afresh from the specification and the changed circuits alone, with simulations of its own at the corners and crossings (R4). Runs named as `signoff sim signoff/ocarail.toml BENCH --corner CORNER` can be repeated from the project root.
+The plan was reviewed before any design work by reading and hand calculation. Each finding below is listed with the case that fails, its severity, the fix as built, and the run that covers it. The first cut was reviewed again from its netlists and waveforms, with short simulations at the worst corners (R3). The repair of R3-6 and R3-7 was then reviewed afresh from the specification and the changed circuits alone, with simulations of its own at the corners and crossings (R4). The drawn core was reviewed from its extraction and its built GDS (R5), and the sign-off time from the logs of a CI run (ST1). Runs named as `signoff sim signoff/ocarail.toml BENCH --corner CORNER` can be repeated from the project root.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,23 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
      - minor
      - None. The noise row is a stretch row, and a longer mirror costs the gain margin of R3-1.
      - noise bench at every corner (noise row, printed).
+   * - R5-1
+     - Unity gain, out forced to a rail through 1 Ohm with the feedback from the pin: 140 mA into avss and 99 mA from avdd at tt, up to 196 mA at fast_cold, about 0.7 W in the output devices.
+     - serious
+     - A current limiter, ocarail_limit, beside the class-AB control. A replica of each output device at 1/300 sits on its gate, and the replica's current above a threshold (30 uA for the PMOS, 20 uA for the NMOS, reference copies) is mirrored with a gain of eight onto a clamp that lifts gp or pulls gn. The thresholds are twice the replica's current with out 0.15 V from a rail, where the output device runs in triode (failure notes: Current limiter acting on the bottom mirror's gate rang after a short, and Current limiter acting in normal operation near the rails). On the extracted core the short draws 11.3 mA to 15.6 mA (slow_cold, out to avss) and out recovers within 0.142 us (fast_cold). The limiter carries at most 1.7 nA at mid-supply.
+     - short bench at every corner (short_circuit and short_recovery rows), which also prints the current's ripple; loop bench prints limit_ua at mid-supply; planted fault limit_replica_on_senn (short_circuit row); `make crossings`.
+   * - R5-2
+     - The output block's avss drop and both avdd drops were single via2 and via3 cuts rated 0.48 mA at 90 C, while the output NMOS carries 0.82 mA to 1.03 mA with out at 0.15 V, and the 0.4 um m2 avss track 1.03 mA against 1.12 mA. The capacitance-only extraction cannot show it.
+     - serious
+     - The output stage is redrawn with m3 supply tracks 3.2 um wide, a 3.0 um m3 out bus, a riser for every stripe of both output devices, and its own m4 supply lines (3.2 um) to the ports, joined to the tracks by 49 via3 cuts. Every other supply drop is a 2 by 2 via array. The metal is sized for 20 mA, the short_circuit row's limit. `make em` holds 85 supply and output paths of the built GDS to the table in the layout document, each with its worst current and the run that gives it. The out bus comes closest, at 76 % of its rating with the short's 15.6 mA.
+     - `make em` in CI, after `make layout`; its tests (a path one cut short, a narrow track, a missing GDS, an unknown path and a garbled row fail).
+   * - R5-3
+     - tt, 10 mismatch samples: the offset change over the common mode is 0.45 mV to 5.25 mV (mean 2.44 mV), because the trim at mid-supply corrects the NMOS pair and the PMOS pair's own offset appears below the handover. THD on transistors with mismatch falls to -56 dBc to -75 dBc.
+     - serious
+     - Next issue: the contributors to the step are to be found and cut at their cause.
+     - offset_cm bench on 40 samples (offset_cm_spread row, one sigma 1.11 mV at tt on the extracted core).
+   * - ST1
+     - The models configuration took 25 of the 32 minutes of CI on 8 cores. Under the kit's hsa mode ngspice 45 starts every point of a dc sweep from the junction guess, and this circuit converges from it only by gmin stepping, so offset_cm and its 40 samples paid it at every point.
+     - serious
+     - offset_cm and the model bench ramp their input (and the model bench's slewing decks their output) at 1 V/s instead of sweeping it. On offset_cm at tt on the extracted core the bench took 13 s instead of 159 s, and change_mv moved by at most 0.007 uV at the five corners and on two mismatch samples (failure note: DC sweeps that paid gmin stepping at every point). `.option noopiter` is set in the noise bench and the trim tester's deck, where it changed no printed figure. The models configuration took 9 min 16 s on 8 cores.
+     - CI time, given in the README.

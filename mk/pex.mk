@@ -10,7 +10,7 @@ pex_rows = ^row (ugb|pm|gain|gain_span|settle),
 
 pex: layout
 	@mkdir -p build/pex
-	signoff extract signoff/ocarail_core.toml
+	signoff extract signoff/ocarail_core.toml --out build/pex/extract
 	@for bench in $(PEX_BENCHES); do \
 	  for netlist in extracted schematic; do \
 	    flag=$$( [ $$netlist = schematic ] && echo --schematic ); \

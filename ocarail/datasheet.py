@@ -649,7 +649,8 @@ is stable as a unity-gain follower into 10 pF parallel with 5 kOhm.
 Complementary NMOS and PMOS input pairs share one tail current, which a current switch hands from the PMOS pair \
 to the NMOS pair as the common mode rises, so the input transconductance stays nearly constant from rail to rail. \
 Both pairs fold into a cascoded summing stage. A Monticelli floating pair sets the quiescent current of the \
-common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A 6-bit \
+common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A replica of \
+each output device limits the output current into a short to either rail. A 6-bit \
 binary-weighted current DAC sinks current from the summing stage to trim the offset, and its code is set once \
 at production test."""
 

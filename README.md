@@ -2,7 +2,7 @@
 
 ocarail is a rail-to-rail class-AB buffer, a hard macro for a SKY130 microcontroller. It drives the SAR ADC sampling capacitor and the DAC output pin from the 3.0 V to 3.6 V analog supply over -40 C to 85 C, with at least 20 MHz of unity-gain bandwidth into 10 pF parallel with 5 kOhm. Its offset is trimmed once at production test by a 6-bit code.
 
-Complementary NMOS and PMOS input pairs share one tail current through a current switch, which hands the tail to the PMOS pair below a handover common mode (vswitch, about 1.22 V at tt) and to the NMOS pair above it. Both pairs fold into a cascoded summing stage, and while the PMOS pair serves, two sinks fed from the switched tail draw from the top nodes what the NMOS pair would, so the summing branches carry the same current at every common mode. A Monticelli floating class-AB pair sets the quiescent current of the common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A binary-weighted current DAC, mirrored from the NMOS tail's gate line, trims the offset by sinking current from the summing stage's top nodes.
+Complementary NMOS and PMOS input pairs share one tail current through a current switch, which hands the tail to the PMOS pair below a handover common mode (vswitch, about 1.22 V at tt) and to the NMOS pair above it. Both pairs fold into a cascoded summing stage, and while the PMOS pair serves, two sinks fed from the switched tail draw from the top nodes what the NMOS pair would, so the summing branches carry the same current at every common mode. A Monticelli floating class-AB pair sets the quiescent current of the common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A replica of each output device at 1/300 sits on its gate, and once the replica's current passes a threshold, a clamp lifts gp or pulls gn, which limits the output current into a short to either rail to about 15 mA. A binary-weighted current DAC, mirrored from the NMOS tail's gate line, trims the offset by sinking current from the summing stage's top nodes.
 
 ```
             ibias (10 uA)                  dvdd  trim5..0
@@ -16,10 +16,12 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
          | input pairs,  |------------->|   summing    |----->|  output   |--+-- out
    inn --+ current switch|--bot_l bot_r>| folded casc. |  gn  | CS class  |  |
          +---------------+              +------+-------+----->| AB, Cc+Rz |<-+
-                                               | vabp vabn    +-----------+
-                                        +------+-------+
-                                        | class-AB ctl |
-                                        +--------------+
+                                               | vabp vabn    +-----+-----+
+                                        +------+-------+            | gp gn
+                                        | class-AB ctl |      +-----+-----+
+                                        +--------------+      |  current  |
+                                                              |  limiter  |
+                                                              +-----------+
 ```
 
 ## Ports
@@ -125,6 +127,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | pair_unit_swapped | ocarail_core | one unit of the common-centroid NMOS input pair wired to the other side in the layout script | LVS |
+| limit_replica_on_senn | ocarail | the PMOS output's replica drawn with its drain on the NMOS limiter's sense line, so the PMOS limiter never sees its current | the short_circuit row |
 | dac_reference_on_tail_line | ocarail | the trim DAC's reference device netlisted with its drain on the tail's gate line, where it becomes a second reference diode | the trim_range row |
 | trim_outputs_swapped | ocarail | the trim DAC's up and down outputs swapped where the top cell wires them to the core | the trim_range row |
 
@@ -134,7 +137,7 @@ dac_reference_on_tail_line halves the input tail current and leaves the DAC with
 
 | Folder | Contents |
 |---|---|
-| circuits/ | Hand-written SPICE, one block a file: ocarail_bias, ocarail_input, ocarail_summing, ocarail_classab, ocarail_output, ocarail_core, ocarail_trim and the top cell ocarail. |
+| circuits/ | Hand-written SPICE, one block a file: ocarail_bias, ocarail_input, ocarail_summing, ocarail_classab, ocarail_output, ocarail_limit, ocarail_core, ocarail_trim and the top cell ocarail. |
 | benches/ | ngspice decks, the shared reference and load fixture, and the trim and model command benches. |
 | ocarail/ | Python: kit headers, look-up tables, the sizing pre-screen, the buffer model, the production trim procedure and its ngspice tester, the datasheet generator, the current-rating check and the block supply run. |
 | layout/ | The Magic script of the drawn core and the script of its picture. |

@@ -39,25 +39,27 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
 
 ## Results
 
-The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the run of .ci/run in a fresh clone of commit 4cd3511 (verdicts SIGNOFF PASS for both), whose circuits, layout, benches and model this revision keeps. ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and maximum and the main curves, generated from the same run.
+The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the run of .ci/run in a fresh clone of commit 14f6783 (verdicts SIGNOFF PASS for both), whose circuits, layout, benches and model this revision keeps. ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and maximum and the main curves, generated from the same run.
 
 | Row | Limit | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
-| Unity-gain bandwidth, lowest over the common mode | at least 20 MHz | 24.95 MHz | loop | slow_hot | extracted core |
+| Unity-gain bandwidth, lowest over the common mode | at least 20 MHz | 24.89 MHz | loop | slow_hot | extracted core |
 | Phase margin, lowest over the common mode | at least 55 deg | 68.4 deg | loop | fast_cold | extracted core |
 | Phase margin in the core's own configuration | at least 55 deg | 68.4 deg | loop | fast_cold | extracted core |
-| Open-loop DC gain at mid-supply | at least 72 dB | 95.3 dB | loop | fast_hot | extracted core |
-| Open-loop gain from 0.3 V to VDD - 0.3 V (own row) | at least 72 dB | 86.6 dB | loop | fast_hot | extracted core |
-| Settling of 0.3 V to 2.7 V and back to 1 mV at 3.0 V | at most 200 ns | 132.4 ns | settle | slow_hot | extracted core |
-| Offset after trim, -40 C to 85 C, 3.0 V to 3.6 V, 40 samples | at most 2.5 mV | 1.20 mV | trim | tt, 85 C | extracted core |
+| Open-loop DC gain at mid-supply | at least 72 dB | 95.1 dB | loop | fast_hot | extracted core |
+| Open-loop gain from 0.3 V to VDD - 0.3 V (own row) | at least 72 dB | 86.5 dB | loop | fast_hot | extracted core |
+| Settling of 0.3 V to 2.7 V and back to 1 mV at 3.0 V | at most 200 ns | 132.7 ns | settle | slow_hot | extracted core |
+| Offset after trim, -40 C to 85 C, 3.0 V to 3.6 V, 40 samples | at most 2.5 mV | 0.96 mV | trim | tt, 85 C | extracted core |
 | Trim reach from code 32, each direction | at least 15 mV | 17.70 mV | trim_range | fast_cold | extracted core |
-| Systematic offset change over 0.15 V to VDD - 0.15 V | at most 2 mV | 0.066 mV | offset_cm | fast_hot | extracted core |
-| Quiescent current with bias and trim DAC, 3.3 V, mid-supply | at most 1.6 mA | 1.267 mA | iq | tt | extracted core |
+| Systematic offset change over 0.15 V to VDD - 0.15 V | at most 2 mV | 0.068 mV | offset_cm | fast_hot | extracted core |
+| Quiescent current with bias and trim DAC, 3.3 V, mid-supply | at most 1.6 mA | 1.277 mA | iq | tt | extracted core |
 | Whole buffer after power-up, settled error | at most 2.5 mV | 0.38 mV | buffer | slow_hot | extracted core |
 | Whole buffer over the full staircase, settled error | at most 2.5 mV | 0.33 mV | buffer_sweep | tt | extracted core |
-| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.20 us | buffer | tt | extracted core |
-| Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.058 mV | trim | tt, 85 C | extracted core |
-| 0.1 % settling time, model against transistors, each edge | within 15 % | 9.9 % | model | fast_hot | extracted core and model |
+| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.20 us | buffer | fast_cold | extracted core |
+| Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.049 mV | trim | tt, 85 C | extracted core |
+| Current into out shorted through 1 Ohm to either rail (own row) | at most 20 mA | 15.6 mA | short | slow_cold | extracted core |
+| Recovery from a released short to within 1 mV (own row) | at most 1 us | 0.14 us | short | fast_cold | extracted core |
+| 0.1 % settling time, model against transistors, each edge | within 15 % | 10.0 % | model | fast_hot | extracted core and model |
 | Input noise at 1 MHz (stretch) | at most 15 nV/rtHz | 19.0 nV/rtHz, missed | noise | slow_hot | extracted core |
 | THD at 100 kHz, 2 Vpp (stretch) | below -70 dBc | -76.5 dBc | model | slow_cold | model |
 
@@ -65,25 +67,27 @@ Reported figures of the same run:
 
 | Figure | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|
-| Untrimmed offset at 25 C, 40 samples | 0.36 mV to 5.36 mV | trim | tt | extracted core |
-| Residual right after the trim at 25 C, 40 samples | 0.006 mV to 0.33 mV | trim | tt | extracted core |
-| Spread of the offset change over common mode, one sigma of 40 samples | 1.28 mV | offset_cm | tt | extracted core |
-| Unity-gain bandwidth, highest over the common mode | 62.4 MHz | loop | fast_cold | extracted core |
+| Untrimmed offset at 25 C, 40 samples | 0.07 mV to 4.18 mV | trim | tt | extracted core |
+| Residual right after the trim at 25 C, 40 samples | 0.010 mV to 0.35 mV | trim | tt | extracted core |
+| Spread of the offset change over common mode, one sigma of 40 samples | 1.11 mV | offset_cm | tt | extracted core |
+| Unity-gain bandwidth, highest over the common mode | 62.3 MHz | loop | fast_cold | extracted core |
 | Gain margin, lowest over the common mode | 10.8 dB | loop | fast_cold | extracted core |
 | Smaller output-device current with the load, lowest over the common mode | 443 uA | loop | slow_cold | extracted core |
-| Supply current over the common mode, load resistor lifted, highest | 1.488 mA | iq | tt | extracted core |
-| Slew rate of the step, rising and falling | 35.6 V/us and 19.0 V/us | settle | slow_hot, slow_cold | extracted core |
+| Supply current over the common mode, load resistor lifted, highest | 1.498 mA | iq | tt | extracted core |
+| Slew rate of the step, rising and falling | 35.5 V/us and 19.0 V/us | settle | slow_hot, slow_cold | extracted core |
 | Input noise at 1 MHz | 16.6 nV/rtHz | noise | tt | extracted core |
-| Core area | 33,361 um2 (148.5 um by 224.7 um) | | | layout |
-| Core wiring capacitance | 2,857 fF | | | extracted core |
+| Current into a short at tt, out to avss and out to avdd | 14.9 mA and 12.5 mA | short | tt | extracted core |
+| Current limiter's clamp current at mid-supply, highest | 1.7 nA | loop | fast_hot | extracted core |
+| Core area | 34,861 um2 (148.5 um by 234.8 um) | | | layout |
+| Core wiring capacitance | 3,106 fF | | | extracted core |
 
-The model rows compare the Python model with the transistors of the extracted core. The model (ocarail/model.py, described in doc/model.rst) takes every parameter from block runs that its bench makes at the same corner, and settles within 9.9 % of the transistors' time on both edges at every corner. THD is the model's alone.
+The model rows compare the Python model with the transistors of the extracted core. The model (ocarail/model.py, described in doc/model.rst) takes every parameter from block runs that its bench makes at the same corner, and settles within 10.0 % of the transistors' time on both edges at every corner. THD is the model's alone.
 
 The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of gain margin at every corner and at eleven crossings of process, supply, temperature and passives (the Crossings document, which also gives the same runs on the extracted core). The noise stretch row is missed and listed in signoff/pending with its reason.
 
 ## Layout
 
-The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`). The output stage's metal is sized for a 20 mA short, every supply drop is a via array, and `make em` finds every one of the 85 supply and output paths in its table within the kit's current ratings on the layout of commit c608f3f.
+The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`). The output stage's metal is sized for a 20 mA short, every supply drop is a via array, and `make em` finds every one of the 85 supply and output paths in its table within the kit's current ratings in the CI run of commit 14f6783.
 
 ![ocarail_core layout](doc/ocarail_core_layout.png)
 
@@ -114,7 +118,7 @@ Other targets:
 | `make supply-currents` | The worst avdd and avss current of each block of the core, from the schematic at the five corners over the input common mode, for the current-rating table. It runs outside CI. |
 | `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
 
-.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, checks the layout's current ratings (`make em`, whose failure sets the exit status and lets the run go on), runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. In a fresh clone of 4cd3511 with an empty HOME it took 32 min 25 s on 8 cores, 25 min of it in the spec check of the models configuration. Every operating point of the extracted core needs ngspice's gmin stepping, so the models configuration takes most of the time. A machine with 2 cores can be expected to take roughly four times as long as one with 8.
+.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, checks the layout's current ratings (`make em`, whose failure sets the exit status and lets the run go on), runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. In a fresh clone of 14f6783 with an empty HOME it took 14 min 19 s on 8 cores, 7 min 22 s of it in the spec check of the models configuration. Every operating point of the extracted core needs ngspice's gmin stepping, so the offset and model benches ramp their input slowly instead of sweeping it, which continues from the previous point (failure note: DC sweeps that paid gmin stepping at every point). A machine with 2 cores can be expected to take roughly four times as long as one with 8.
 
 The Python packages that the scripts, benches and tests import (numpy, scipy, matplotlib, pytest and klayout) are listed once, in requirements.txt. `make test` and `make signoff` install them first when they are missing, and .ci/run installs from the same file.
 

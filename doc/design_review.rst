@@ -145,5 +145,5 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - ST1
      - The models configuration took 25 of the 32 minutes of CI on 8 cores. Under the kit's hsa mode ngspice 45 starts every point of a dc sweep from the junction guess, and this circuit converges from it only by gmin stepping, so offset_cm and its 40 samples paid it at every point.
      - serious
-     - offset_cm and the model bench ramp their input (and the model bench's slewing decks their output) at 1 V/s instead of sweeping it. On offset_cm at tt on the extracted core the bench took 13 s instead of 159 s, and change_mv moved by at most 0.007 uV at the five corners and on two mismatch samples (failure note: DC sweeps that paid gmin stepping at every point). `.option noopiter` is set in the noise bench and the trim tester's deck, where it changed no printed figure. The models configuration took 9 min 16 s on 8 cores.
+     - offset_cm and the model bench ramp their input (and the model bench's slewing decks their output) at 1 V/s instead of sweeping it. On offset_cm at tt on the extracted core the bench took 13 s instead of 159 s, and change_mv moved by at most 0.007 uV at the five corners and on two mismatch samples (failure note: DC sweeps that paid gmin stepping at every point). `.option noopiter` is set in the noise bench and the trim tester's deck, where it changed no printed figure. In a fresh clone of 14f6783, .ci/run took 14 min 19 s on 8 cores, 7 min 22 s of it in the spec check of the models configuration.
      - CI time, given in the README.

@@ -396,7 +396,8 @@ proc channel {nets} {
 # devices left to right from x 0, pmos above the channel with their gates down,
 # nmos below it with their gates up: {fet name type w l nf drain gate source body}
 # or {matched name type w l pattern roles source body}
-proc row {side devices {cursor 0}} {
+proc row {side devices} {
+    set cursor 0
     foreach spec $devices {
         lassign $spec kind name type w l shape
         set nf [expr {$kind eq "matched" ? 2 * [string length $shape] + 2 : $shape}]

@@ -793,10 +793,12 @@ proc draw_core {} {
     }
 
     # the limiter's tracks joined to those of the class-ab control
+    lassign $::offset(ocarail_classab) classab_x dy
+    lassign $::offset(ocarail_limit) limit_x
     foreach net {avss nbias gn gp pbias avdd} {
         lassign $::track_of(ocarail_classab,$net) y - x1
         lassign $::track_of(ocarail_limit,$net) - x2
-        wire m2 [expr {$x1 + 62}] [expr {$y + 68.2}] [expr {$x2 + 101.6}] [expr {$y + 68.2}]
+        wire m2 [expr {$x1 + $classab_x}] [expr {$y + $dy}] [expr {$x2 + $limit_x}] [expr {$y + $dy}]
     }
 
     # the output stage's own supply lines, down to the ports at the bottom edge

@@ -10,6 +10,7 @@ xref avdd ibias reference
 xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
+ven enable dvdd 0
 
 * mid-supply, 0.3 V, mid-supply, vdd - 0.3 V, mid-supply
 vin in 0 pwl(0 0 {ramp} {vdd/2}
@@ -19,7 +20,7 @@ vin in 0 pwl(0 0 {ramp} {vdd/2}
 + 50u {vdd-0.3} 50.001u {vdd/2} 60u {vdd/2})
 rin in inp 50
 
-xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ xref avdd ibias reference
 xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
+ven enable dvdd 0
 
 * steps of 0.15 V every 2 us, held at vdd - 0.15 V once there
 vin in 0 pwl(0 {min(0.15, vdd-0.15)}
@@ -37,7 +38,7 @@ vin in 0 pwl(0 {min(0.15, vdd-0.15)}
 + 46u {min(3.45, vdd-0.15)})
 rin in inp 50
 
-xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
 .control
 set num_threads=1

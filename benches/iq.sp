@@ -10,11 +10,12 @@ vref refout ibias 0
 xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
+ven enable dvdd 0
 
 vin in 0 dc {vdd/2} pwl(0 {vdd/2} 1 {vdd/2})
 rin in inp 50
 
-xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ xref avdd ibias reference
 xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
+ven enable dvdd 0
 
 vcm cm 0 {vdd/2}
 rcm cm inp 50
@@ -21,7 +22,7 @@ lbreak out inn 1g
 vtest test 0 dc 0 ac 1
 ctest test inn 1
 
-xdut avdd 0 dvdd inp inn out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp inn out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
 * The output devices' currents are read from a copy of the output stage on the real stage's
 * gate and output voltages. It loads nothing and needs no device name, so it also serves an
@@ -31,7 +32,7 @@ ecopy_gn copy_gn 0 xdut.xcore.gn 0 1
 ecopy_out copy_out 0 out 0 1
 vcopy_p copy_avdd 0 {vdd}
 vcopy_n copy_avss 0 0
-xcopy copy_avdd copy_avss copy_gp copy_gn copy_out ocarail_output
+xcopy copy_avdd copy_avss copy_gp copy_gn copy_out copy_avdd copy_avss ocarail_output
 
 * a copy of the current limiter on the same lines, supplied apart, whose clamps feed
 * their currents to gp and gn through vlimit_p and vlimit_n

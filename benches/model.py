@@ -43,6 +43,7 @@ def deck(title, header, netlist, body, control):
              "vmid mid 0 {vdd/2}",
              "xref avdd ibias reference",
              "xload out mid load",
+             "ven enable dvdd 0",
              *body,
              ".control",
              "set wr_singlescale",
@@ -53,7 +54,7 @@ def deck(title, header, netlist, body, control):
 
 
 CODE_PINS = [f"vt{bit} trim{bit} 0 0" for bit in range(5, -1, -1)]
-DUT = "xdut avdd 0 dvdd inp {inn} out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail"
+DUT = "xdut avdd 0 dvdd inp {inn} out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail"
 
 
 def closed_loop(vdd, dvdd):

@@ -9,11 +9,12 @@ xref avdd ibias reference
 xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
+ven enable dvdd 0
 
 vin in 0 dc {vdd/2} ac 1
 rin in inp 50
 
-xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
 * the operating point never converges by Newton alone, so it goes straight to gmin stepping
 .option noopiter

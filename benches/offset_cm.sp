@@ -9,11 +9,12 @@ xref avdd ibias reference
 xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
+ven enable dvdd 0
 
 vin in 0 pwl(0 0.15 {vdd-0.3} {vdd-0.15})
 rin in inp 50
 
-xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
 .control
 set num_threads=1

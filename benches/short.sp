@@ -1,5 +1,6 @@
-output shorted to each rail through 1 Ohm and released, unity gain from the pin
+output shorted to each rail through 1 Ohm and released, and a wake-up into a short, unity gain from the pin
 .include ../circuits/ocarail.spice
+.include ../circuits/ocarail_limit.spice
 .include fixture.spice
 
 vdd avdd 0 {vdd}
@@ -10,13 +11,18 @@ xload out mid load
 
 xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
 
+* powered down from 24 us to 28 us
+ven enable_source 0 pwl(0 {dvdd} 24u {dvdd} 24.001u 0 28u 0 28.001u {dvdd})
+ren enable_source enable 50
+
 * the input drives away from the rail that out is shorted to
-vin in 0 pwl(0 {vdd-0.3} 12u {vdd-0.3} 12.001u 0.3 24u 0.3)
+vin in 0 pwl(0 {vdd-0.3} 12u {vdd-0.3} 12.001u 0.3 26u 0.3 26.001u {vdd-0.3} 34u {vdd-0.3})
 rin in inp 50
 
-* shorts through 1 Ohm, to avss from 2 us to 7 us and to avdd from 14 us to 19 us
+* shorts through 1 Ohm, to avss from 2 us to 7 us, to avdd from 14 us to 19 us, and to
+* avss again from 26 us, while powered down, to the end
 .model short_switch sw vt=0.5 vh=0.1 ron=1m roff=1t
-vshort_low low_on 0 pwl(0 0 2u 0 2.001u 1 7u 1 7.001u 0)
+vshort_low low_on 0 pwl(0 0 2u 0 2.001u 1 7u 1 7.001u 0 26u 0 26.001u 1 34u 1)
 vshort_high high_on 0 pwl(0 0 14u 0 14.001u 1 19u 1 19.001u 0)
 sshort_low out low_end low_on 0 short_switch
 rshort_low low_end low_sense 1
@@ -25,14 +31,24 @@ sshort_high out high_end high_on 0 short_switch
 rshort_high high_end high_sense 1
 vsense_high avdd high_sense 0
 
-xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
+
+* The limiter's supply currents are read from a copy on the real limiter's lines, supplied
+* apart, whose clamps feed the copies of gp and gn.
+ecopy_nbias copy_nbias 0 ibias 0 1
+ecopy_pbias copy_pbias 0 xdut.xcore.pbias 0 1
+ecopy_gp copy_gp 0 xdut.xcore.gp 0 1
+ecopy_gn copy_gn 0 xdut.xcore.gn 0 1
+vlimit_avdd limit_avdd 0 {vdd}
+vlimit_avss limit_avss 0 0
+xcopy_limit limit_avdd limit_avss copy_nbias copy_pbias copy_gp copy_gn ocarail_limit
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsense_low) i(vsense_high)
-tran 2n 24u
+save v(out) i(vsense_low) i(vsense_high) i(vlimit_avdd) i(vlimit_avss)
+tran 2n 34u
 wrdata curve_short.txt v(out) i(vsense_low) i(vsense_high)
 
 * steady current through each short, over its last microsecond
@@ -42,6 +58,27 @@ let current_low_ma = abs(low_current) * 1000
 let current_high_ma = abs(high_current) * 1000
 echo "current_ma = $&current_low_ma"
 echo "current_ma = $&current_high_ma"
+
+* wake-up into the short to avss, steady and peak current
+meas tran wake_current avg i(vsense_low) from=33u to=34u
+meas tran wake_peak max i(vsense_low) from=28u to=34u
+let current_wake_ma = abs(wake_current) * 1000
+let peak_ma = abs(wake_peak) * 1000
+echo "current_ma = $&current_wake_ma"
+echo "peak_ma = $&peak_ma"
+
+* the limiter's own supply currents over the last microsecond of each short
+let limit_avdd = -i(vlimit_avdd)
+let limit_avss = i(vlimit_avss)
+foreach window 6u 18u 33u
+  let window_end = $window + 1u
+  meas tran limit_avdd_a avg limit_avdd from=$window to=$&window_end
+  meas tran limit_avss_a avg limit_avss from=$window to=$&window_end
+  let limit_avdd_ma = limit_avdd_a * 1000
+  let limit_avss_ma = limit_avss_a * 1000
+  echo "limit_avdd_ma = $&limit_avdd_ma"
+  echo "limit_avss_ma = $&limit_avss_ma"
+end
 
 * ringing of the limiter: current swing from 0.5 us into each short to its end
 meas tran low_max max i(vsense_low) from=2.5u to=7u

@@ -14,11 +14,12 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+ven enable dvdd 0
 
 vin in 0 {vdd/2}
 rin in inp 50
 
-xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
 .control
 set num_threads=1

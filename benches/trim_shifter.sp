@@ -44,7 +44,9 @@ rpin2 p2 trim2 50
 rpin1 p1 trim1 50
 rpin0 p0 trim0 50
 
-xdut avdd 0 dvdd nbias trim_up trim_dn trim5 trim4 trim3 trim2 trim1 trim0 ocarail_trim
+ven enable dvdd 0
+
+xdut avdd 0 dvdd nbias trim_up trim_dn trim5 trim4 trim3 trim2 trim1 trim0 enable ncasc en enb en_ab enb_ab en_out enb_out ocarail_trim
 
 * Trapezoidal integration rings in the source currents for tens of microseconds after the
 * flip and misreads the code, so gear is used.

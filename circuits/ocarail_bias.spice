@@ -1,4 +1,4 @@
-.subckt ocarail_bias avdd avss nbias ncasc pbias pcasc vswitch
+.subckt ocarail_bias avdd avss nbias ncasc pbias pcasc vswitch en enb
 
 * reference diode, low-voltage cascode, on the ibias pin
 xmnrc nbias ncasc nrefd avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5.8 as=5.8 pd=11.16 ps=11.16   $ cascode, keeps the diode's vds near the tail's
@@ -21,4 +21,12 @@ xmppcd pcasc pcasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=2 ad=1.392 as=
 * vswitch: handover of the input pairs
 xmpvs vswitch pbias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=13.92 as=13.92 pd=25.16 ps=25.16 $ 10 uA
 xmnvs vswitch vswitch avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2.4 l=2 ad=1.392 as=1.392 pd=3.56 ps=3.56 $ tracks the nmos threshold, handover near 1.22 V at tt
+
+* power-down holds
+* nbias takes the reference current to avss, so no mirror of the pin conducts.
+xmhnb nbias enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16   $ 10 uA at about 20 mV
+xmhnc ncasc enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16   $ holds only
+xmhvs vswitch enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ holds only
+xmhpb pbias en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16     $ holds only
+xmhpc pcasc en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.58 as=0.58 pd=3.16 ps=3.16     $ holds only
 .ends

@@ -48,7 +48,69 @@ xpb out outb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=
 cw_inb inb avss 2f
 .ends
 
-.subckt ocarail_trim avdd avss dvdd nbias trim_up trim_dn trim5 trim4 trim3 trim2 trim1 trim0
+.subckt ocarail_enable_shifter avdd avss enable ncasc en enb en_ab enb_ab en_out enb_out
+
+* ratioed input stage on avdd
+* No latch holds the state: x rests at avdd through xpx whenever enable is low, so the
+* buffer stays powered down while dvdd is absent, in either supply order. xpx draws its
+* current only while enable is high.
+xnx x enable avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 V of overdrive at 1.62 V, sf -40 C, outpulls xpx and xpk
+xpx x avss avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 3 uA while enable is high, x crosses its threshold within 30 ns
+xpk x ab_on avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, snaps x to avdd once ab_on falls
+
+* bias holds: last on entry, first at wake-up
+xpd bias_delay x avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise at wake-up
+xnd bias_delay x avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall on entry, about 100 ns
+xcd avss bias_delay avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 of gate, about 0.25 pF
+xpb enb bias_delay avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five small holds
+xnb enb bias_delay avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpb
+xpe en enb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpb
+xne en enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpb
+
+* bias ready
+* ncasc is the last bias line to settle at wake-up, and the reference current overshoots until
+* it does, so the output stage waits for it. waiting is set while the bias holds are on.
+xpw waiting en avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outpulls xnw until ncasc is held
+xnw waiting ncasc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few uA once ncasc is up
+xcw avss waiting avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 of gate, tens of ns after ncasc
+
+* class-ab stack holds: ramped first on entry, released last at wake-up
+* On entry both stack lines are pulled off over tens of nanoseconds, so the quiescent current
+* of both output devices falls together while the loop keeps out in place. At wake-up they
+* are released once the bias is ready, so that the current limiter's thresholds are in place
+* before the output devices conduct. ab_on is x nor waiting.
+xpo1 ab_mid x avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair of the nor
+xpo2 ab_on waiting ab_mid avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpo1
+xno1 ab_on x avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall on entry
+xno2 ab_on waiting avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xno1
+xpab enb_ab ab_on avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ramp of about 50 ns on entry
+xnab enb_ab ab_on avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release
+xcab avss enb_ab avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 of gate, about 40 fF
+xpi ab_off ab_on avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fast stage, so both ramps start together
+xni ab_off ab_on avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpi
+xpa en_ab ab_off avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast release
+xna en_ab ab_off avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ramp of about 50 ns on entry, as xpab
+xca avss en_ab avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcab
+
+* output gate holds: last on entry, with the bias holds, and last at wake-up
+* On entry they follow once the output devices are off, because the holds of gp and gn
+* switch a few nanoseconds apart. en_out is enb nor waiting.
+xpg1 out_mid enb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair of the nor
+xpg2 en_out waiting out_mid avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpg1
+xng1 en_out enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gates of the pmos holds on gp and ccp
+xng2 en_out waiting avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xng1
+xpf enb_out en_out avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gates of the nmos holds on gn and ccn
+xnf enb_out en_out avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpf
+
+* estimated wire capacitance
+cw_x x avss 2f
+cw_bias_delay bias_delay avss 2f
+cw_waiting waiting avss 2f
+cw_ab_on ab_on avss 2f
+cw_ab_off ab_off avss 2f
+.ends
+
+.subckt ocarail_trim avdd avss dvdd nbias trim_up trim_dn trim5 trim4 trim3 trim2 trim1 trim0 enable ncasc en enb en_ab enb_ab en_out enb_out
 
 * reference from the tail line
 * The reference device is one tail finger (w=10 l=2), so it draws 1/12 of the tail current
@@ -96,6 +158,7 @@ xls3 avdd avss dvdd trim3 up3 dn3 ocarail_trim_shifter
 xls2 avdd avss dvdd trim2 up2 dn2 ocarail_trim_shifter
 xls1 avdd avss dvdd trim1 up1 dn1 ocarail_trim_shifter
 xls0 avdd avss dvdd trim0 up0 dn0 ocarail_trim_shifter
+xlen avdd avss enable ncasc en enb en_ab enb_ab en_out enb_out ocarail_enable_shifter
 
 * estimated wire capacitance
 cw_pgate pgate avss 3f
@@ -118,4 +181,10 @@ cw_up1 up1 avss 3f
 cw_dn1 dn1 avss 3f
 cw_up0 up0 avss 3f
 cw_dn0 dn0 avss 3f
+cw_en en avss 50f
+cw_enb enb avss 50f
+cw_en_ab en_ab avss 50f
+cw_enb_ab enb_ab avss 50f
+cw_en_out en_out avss 50f
+cw_enb_out enb_out avss 50f
 .ends

@@ -99,9 +99,10 @@ def deck(core_text, core_folder, header, corner, cells=CELLS, fixture=FIXTURE):
         "vref refout ibias 0",
         "xload out mid load",
         "xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32",
+        "ven enable dvdd 0",
         f"vin in 0 pwl(0 0 {SETTLE:g} 0 {SETTLE + RAMP:g} {vdd:g})",
         "rin in inp 50",
-        "xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 ocarail",
+        "xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail",
         ".control",
         "set num_threads=1",
     ]

@@ -1,0 +1,52 @@
+out driven by another source in power-down, 1 ns and 10 ns edges through 50 Ohm
+.include ../circuits/ocarail.spice
+.include ../circuits/ocarail_output.spice
+.include fixture.spice
+
+vdd avdd 0 {vdd}
+vdv dvdd 0 {dvdd}
+vmid mid 0 {vdd/2}
+xref avdd ibias reference
+xload out mid load
+
+xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32
+ven enable 0 0
+
+vin in 0 {vdd/2}
+rin in inp 50
+
+* 0 V to avdd and back, once with 1 ns edges and once with 10 ns edges
+vdrive drive 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.01u {vdd} 4u {vdd} 4.01u 0 5u 0)
+rdrive drive out 50
+
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
+
+* the output devices' currents from a copy of the output stage, as in the entry bench
+ecopy_gp copy_gp 0 xdut.xcore.gp 0 1
+ecopy_gn copy_gn 0 xdut.xcore.gn 0 1
+ecopy_out copy_out 0 out 0 1
+vcopy_p copy_avdd 0 {vdd}
+xcopy copy_avdd 0 copy_gp copy_gn copy_out copy_avdd 0 ocarail_output
+
+.control
+set num_threads=1
+save v(out) @m.xcopy.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcopy.xmno.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 0.05n 5u
+let pmos = abs(@m.xcopy.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])
+let nmos = abs(@m.xcopy.xmno.msky130_fd_pr__nfet_g5v0d10v5[id])
+
+* peak through each device, for the 1 ns edges and for the 10 ns edges
+meas tran pmos_fast max pmos from=0.9u to=3u
+meas tran nmos_fast max nmos from=0.9u to=3u
+meas tran pmos_slow max pmos from=3u to=5u
+meas tran nmos_slow max nmos from=3u to=5u
+let peak_ua = pmos_fast * 1e6
+echo "peak_ua = $&peak_ua"
+let peak_ua = nmos_fast * 1e6
+echo "peak_ua = $&peak_ua"
+let peak_ua = pmos_slow * 1e6
+echo "peak_ua = $&peak_ua"
+let peak_ua = nmos_slow * 1e6
+echo "peak_ua = $&peak_ua"
+.endc
+.end

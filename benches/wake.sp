@@ -1,0 +1,58 @@
+wake-up from power-down, inp held near each rail, trim codes 0 and 63
+.include ../circuits/ocarail.spice
+.include fixture.spice
+
+vdd avdd 0 {vdd}
+vdv dvdd 0 {dvdd}
+vmid mid 0 {vdd/2}
+xref avdd ibias reference
+xload out mid load
+
+vt5 trim5 0 0
+vt4 trim4 0 0
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+
+* enable rises at 1 us
+ven enable_source 0 pwl(0 0 1u 0 1.001u {dvdd})
+ren enable_source enable 50
+
+vin in 0 0.3
+rin in inp 50
+
+xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
+
+.control
+set num_threads=1
+save v(out) v(enable)
+let vsup = @vdd[dc]
+let vlogic = @vdv[dc]
+let low = 0.3
+let high = vsup - 0.3
+
+* from enable at half of dvdd to out within 1 mV of its final value
+foreach code 0 63
+  if $code gt 0
+    let level = vlogic
+  else
+    let level = 0
+  end
+  foreach bit 5 4 3 2 1 0
+    alter vt$bit dc = $&level
+  end
+  foreach input $&low $&high
+    alter vin dc = $input
+    tran 1n 4u
+    meas tran edge when v(enable)=$&vlogic*0.5 rise=1
+    meas tran final avg v(out) from=3.5u to=4u
+    let error = abs(v(out) - final)
+    meas tran settled when error=1m fall=last from=1u to=4u
+    let wake_us = (settled - edge) * 1e6
+    echo "wake_us = $&wake_us"
+    destroy
+  end
+end
+.endc
+.end

@@ -26,6 +26,8 @@ xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable oc
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(out) v(enable)
 let vsup = @vdd[dc]
 let vlogic = @vdv[dc]
@@ -42,9 +44,12 @@ foreach code 0 63
   foreach bit 5 4 3 2 1 0
     alter vt$bit dc = $&level
   end
-  foreach input $&low $&high
-    alter vin dc = $input
+  * side 0 holds inp at 0.3 V, side 1 at vdd - 0.3 V
+  foreach side 0 1
+    let input = low + $side * (high - low)
+    alter vin dc = $&input
     tran 1n 4u
+    wrdata curve_wake_{$code}_{$side}.txt v(enable) v(out)
     meas tran edge when v(enable)=$&vlogic*0.5 rise=1
     meas tran final avg v(out) from=3.5u to=4u
     let error = abs(v(out) - final)

@@ -119,9 +119,9 @@ def read_netlist(path, instances=None):
 
 
 def core_devices(netlist):
-    """The MOSFETs of the five amplifier blocks."""
+    """The MOSFETs of the five amplifier blocks, without the power-down holds."""
     return {name: instance for name, instance in netlist.items()
-            if instance.block in BLOCKS and instance.kind is not None}
+            if instance.block in BLOCKS and instance.kind is not None and name not in HOLDS}
 
 
 # design entries
@@ -198,6 +198,32 @@ PASSIVES = {
     "xccp": "half of Cc, sets the ugb",
     "xccn": "as xccp",
 }
+
+
+# power-down holds, off while the buffer runs, sized for their on-resistance rather than from the tables
+HOLDS = {
+    "xmhnb": "takes the 10 uA reference at about 20 mV",
+    "xmhnc": "holds ncasc",
+    "xmhvs": "holds vswitch",
+    "xmhpb": "holds pbias",
+    "xmhpc": "holds pcasc",
+    "xmhvp": "outpulls the 15 uA stack sink, ramped on entry",
+    "xmhvn": "outpulls the 15 uA stack source, ramped on entry",
+    "xmhp": "about 200 Ohm, gp near avdd under 1 ns edges on out",
+    "xmhn": "as xmhp, on gn",
+    "xmhcp": "about 200 Ohm, takes the edge current of xccp",
+    "xmhcn": "as xmhcp, on ccn",
+}
+
+
+def hold_report(instances):
+    rows = []
+    for name, relation in HOLDS.items():
+        instance = instances[name]
+        geometry = " ".join(f"{key}={value:g}" for key, value in instance.parameters.items())
+        rows.append([name, instance.block.replace("ocarail_", ""), instance.kind, geometry, relation])
+    return ("Power-down holds, off while the buffer runs.\n\n"
+            + table(["Device", "Block", "Type", "Geometry", "Sized by"], rows, ["<"] * 5))
 
 
 def check_coverage(devices, design=DESIGN):
@@ -958,7 +984,7 @@ def main(argv=None):
         instances = read_netlist(ROOT / "circuits/ocarail_core.spice")
         devices = core_devices(instances)
         check_coverage(devices)
-        missing = [name for name in PASSIVES if name not in instances]
+        missing = [name for name in (*PASSIVES, *HOLDS) if name not in instances]
         if missing:
             raise SizeError(f"the core has no {', '.join(missing)}")
         sizing_corners = sorted({entry.corner for entry in DESIGN})
@@ -984,6 +1010,8 @@ def main(argv=None):
                  f"res and cap {corner.res})")
         rz, cap = passives(corner, instances, arguments.out / "passives" / corner.label)
         say(passive_report(instances, rz, cap, where))
+        say()
+        say(hold_report(instances))
         say()
 
         at_corner = Devices(tables, devices)

@@ -183,6 +183,15 @@ def test_every_core_device_has_an_entry():
     size.check_coverage(devices)
 
 
+def test_holds_are_apart_from_the_sized_devices():
+    instances = size.read_netlist(ROOT / "circuits/ocarail_core.spice")
+    holds = {name for name in instances if name.startswith("xmh")}
+    assert holds == set(size.HOLDS)
+    assert not holds & set(size.core_devices(instances))
+    report = size.hold_report(instances)
+    assert "xmhp" in report and "w=20" in report
+
+
 def test_a_device_without_an_entry_fails():
     devices = size.core_devices(size.read_netlist(ROOT / "circuits/ocarail_core.spice"))
     devices["xmextra"] = instance("xmextra", 10.0, 1)

@@ -4,14 +4,16 @@ ocarail is a rail-to-rail class-AB buffer, a hard macro for a SKY130 microcontro
 
 Complementary NMOS and PMOS input pairs share one tail current through a current switch, which hands the tail to the PMOS pair below a handover common mode (vswitch, about 1.22 V at tt) and to the NMOS pair above it. Both pairs fold into a cascoded summing stage, and while the PMOS pair serves, two sinks fed from the switched tail draw from the top nodes what the NMOS pair would, so the summing branches carry the same current at every common mode. A Monticelli floating class-AB pair sets the quiescent current of the common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A replica of each output device at 1/300 sits on its gate, and once the replica's current passes a threshold, a clamp lifts gp or pulls gn, which limits the output current into a short to either rail to about 15 mA. A binary-weighted current DAC, mirrored from the NMOS tail's gate line, trims the offset by sinking current from the summing stage's top nodes.
 
+The enable pin powers the buffer down. Its level shifter has no latch: a pull-up to avdd holds it at "powered down" whenever enable is low or dvdd is absent, in either supply order. In power-down, switches hold every bias line, the class-AB stack lines, both output gates and the Miller capacitors' inner nodes at the rail that turns their devices off, out is high impedance, and the supply current is a few nanoamperes. On entry the class-AB stack lines are ramped off first, so the quiescent current of both output devices falls while the loop still holds out, and the other holds follow about 100 ns later. At a wake-up the bias lines are released at once, and the output stage once ncasc, the last bias line, has settled, so the current limiter is in place before the output devices conduct. The trim code is static, so the trimmed offset after a wake-up is the one before it.
+
 ```
-            ibias (10 uA)                  dvdd  trim5..0
-              |                              |      |
-        +-----v-----+  nbias          +------v------v----+
-        |   bias    |---------------->|  trim DAC, level |
-        +-----+-----+                 |  shifters        |
-              | ncasc pbias pcasc     +--------+---------+
-              | vswitch                        | trim_up trim_dn
+            ibias (10 uA)                  dvdd  trim5..0  enable
+              |                              |      |        |
+        +-----v-----+  nbias          +------v------v--------v--+
+        |   bias    |---------------->|  trim DAC, level        |
+        +-----+-----+                 |  shifters, enable stage |
+              | ncasc pbias pcasc     +--------+----------------+
+              | vswitch                        | trim_up trim_dn, holds' control lines
    inp --+----v----------+  top_l top_r +------v-------+  gp  +-----------+
          | input pairs,  |------------->|   summing    |----->|  output   |--+-- out
    inn --+ current switch|--bot_l bot_r>| folded casc. |  gn  | CS class  |  |
@@ -36,6 +38,7 @@ Complementary NMOS and PMOS input pairs share one tail current through a current
 | out | output | 0.15 V to avdd - 0.15 V | drives 10 pF parallel with 5 kOhm to mid-supply |
 | ibias | input | about 1 V | 10 uA reference current into the pin |
 | trim5..trim0 | input | 0 or dvdd | static trim code, offset binary, trim5 is the MSB; raising the code raises V(out) - V(inp) |
+| enable | input | 0 or dvdd | high runs the buffer, low powers it down; out is high impedance in power-down |
 
 ## Results
 
@@ -122,7 +125,7 @@ Other targets:
 
 The Python packages that the scripts, benches and tests import (numpy, scipy, matplotlib, pytest and klayout) are listed once, in requirements.txt. `make test` and `make signoff` install them first when they are missing, and .ci/run installs from the same file.
 
-ocarail holds no clocked logic. The trim code pins are static and their level shifters are analog cells simulated with the trim DAC, so there is no logic bench, no reset test and no OpenROAD flow, and the sign-off has no row for them.
+ocarail holds no clocked logic. The trim code pins are static, and the enable stage is a chain of inverters and two gates whose timing comes from small capacitors. Both are analog cells simulated with the trim DAC in every bench, so there is no logic bench, no reset test and no OpenROAD flow, and the sign-off judges the enable stage through the power-down rows.
 
 ### Planted faults
 
@@ -134,6 +137,7 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
 | limit_replica_on_senn | ocarail | the PMOS output's replica drawn with its drain on the NMOS limiter's sense line, so the PMOS limiter never sees its current | the short_circuit row |
 | dac_reference_on_tail_line | ocarail | the trim DAC's reference device netlisted with its drain on the tail's gate line, where it becomes a second reference diode | the trim_range row |
 | trim_outputs_swapped | ocarail | the trim DAC's up and down outputs swapped where the top cell wires them to the core | the trim_range row |
+| enable_rest_reversed | ocarail | the enable stage's resting pull-up drawn as a pull-down, so the shifter rests at "running" and the buffer never powers down | the pd_current row |
 
 dac_reference_on_tail_line halves the input tail current and leaves the DAC without current, so it moves the model's parameters with it, since they come from block runs of the same netlist. In a run of the model bench at tt with the patch applied (`signoff sim signoff/ocarail.toml model --corner tt` on the circuits of 4cd3511), the model's gain-bandwidth fell from 38.4 MHz to 22.3 MHz, its rising slew from 44.6 V/us to 20.3 V/us and its trim step to zero, and it still settled within 9.2 % of the transistors.
 

@@ -32,6 +32,7 @@ rpin1 p1 trim1 50
 rpin0 p0 trim0 50
 
 ven enable dvdd 0
+vncasc ncasc 0 1.5
 
 xdut avdd 0 dvdd nbias trim_up trim_dn trim5 trim4 trim3 trim2 trim1 trim0 enable ncasc en enb en_ab enb_ab en_out enb_out ocarail_trim
 

@@ -26,6 +26,7 @@ btail avdd nbias i = 120u * max(v(avdd), 0) / {vdd}
 xtail nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=120 l=2 nf=12 ad=34.8 as=40.6 pd=6.96 ps=28.12
 vup trim_up 0 2.3
 vdn trim_dn 0 2.3
+bncasc ncasc 0 v = 1.5 * max(v(avdd), 0) / {vdd}
 
 * code pins
 * Pins follow dvdd, so they are low while dvdd is down. At 20 us every pin flips to the
@@ -44,7 +45,8 @@ rpin2 p2 trim2 50
 rpin1 p1 trim1 50
 rpin0 p0 trim0 50
 
-ven enable dvdd 0
+* enable follows dvdd, so the enable stage sees dvdd absent while avdd is up in order 0
+ren dvdd enable 50
 
 xdut avdd 0 dvdd nbias trim_up trim_dn trim5 trim4 trim3 trim2 trim1 trim0 enable ncasc en enb en_ab enb_ab en_out enb_out ocarail_trim
 
@@ -79,6 +81,13 @@ foreach order 0 1
         set pname = flip
       end
       meas tran vsupply find v(avdd) at = $&tcheck
+      foreach line en en_ab en_out
+        meas tran vline find v($line) at = $&tcheck
+        let ok = vline gt 0.8 * vsupply
+        echo "enable_{$line}_{$oname}_{$pname}_{$code} = $&ok"
+        let count = $misses + 1 - ok
+        set misses = "$&count"
+      end
       meas tran iup find i(vup) at = $&tcheck
       meas tran idn find i(vdn) at = $&tcheck
       let read = floor(63 * iup / (iup + idn) + 0.5)
@@ -94,6 +103,15 @@ foreach order 0 1
         let count = $misses + 1 - ok
         set misses = "$&count"
         let k = k + 1
+      end
+    end
+    if $order = 0
+      foreach line en en_ab en_out
+        meas tran vline find v($line) at = 5.5u
+        let ok = vline lt 0.2 * vsupply
+        echo "enable_rest_{$line}_{$code} = $&ok"
+        let count = $misses + 1 - ok
+        set misses = "$&count"
       end
     end
     let half = 0.5 * vsupply

@@ -120,7 +120,9 @@ Temp   Order        Code    Read after power-up  Read after flip   Bit 0 flip (n
 
 All 48 bit decisions at each temperature land on the right side. To show the margin, the bench then lowers dvdd in steps with avdd first, and every bit still lands in both phases with dvdd down to 0.9 V at -40 C and 0.7 V at 85 C.
 
-With avdd up and dvdd still down, no pull-down is driven and the latches rest in a state that the schematic does not define. In these runs every latch rested with trim_up selected, so the whole DAC current went to trim_up until dvdd arrived. The buffer can therefore start with up to the full trim reach of offset while dvdd is down.
+With avdd up and dvdd still down, no pull-down is driven and the latches rest in a state that the schematic does not define. In these runs every latch rested with trim_up selected, so the whole DAC current went to trim_up until dvdd arrived. The buffer no longer starts in that state, since the enable stage keeps it powered down until dvdd is up and enable is high.
+
+The enable stage sits in the same block. In the same bench its pin follows dvdd through 50 Ohm, and en, en_ab and en_out are checked: below 20 % of avdd with avdd up and dvdd still down (avdd first, 5.5 us), and above 80 % of avdd after power-up and after the flip, in both supply orders. A stand-in for ncasc follows avdd at 1.5 V. All 28 checks at each temperature pass (``make trim-shifter`` after the power-down mode was added, which also repeated the code results of the table above).
 
 Running
 -------

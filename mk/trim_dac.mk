@@ -54,7 +54,7 @@ trim-dac: $(trim_dac_logs)
 trim-shifter: $(trim_shifter_logs)
 	@for log in $(trim_shifter_logs); do \
 	  echo "== $$log"; \
-	  grep -E '^(code_read|flip_delay|misses|lands_all|dvdd_min)' $$log; \
+	  grep -E '^(code_read|enable_|flip_delay|misses|lands_all|dvdd_min)' $$log; \
 	  grep -q '^misses = 0$$' $$log || { echo "$$log: a bit landed on the wrong side"; exit 1; }; \
 	done
 

@@ -122,7 +122,7 @@ All 48 bit decisions at each temperature land on the right side. To show the mar
 
 With avdd up and dvdd still down, no pull-down is driven and the latches rest in a state that the schematic does not define. In these runs every latch rested with trim_up selected, so the whole DAC current went to trim_up until dvdd arrived. The buffer no longer starts in that state, since the enable stage keeps it powered down until dvdd is up and enable is high.
 
-The enable stage sits in the same block. In the same bench its pin follows dvdd through 50 Ohm, and en, en_ab and en_out are checked: below 20 % of avdd with avdd up and dvdd still down (avdd first, 5.5 us), and above 80 % of avdd after power-up and after the flip, in both supply orders. A stand-in for ncasc follows avdd at 1.5 V. All 28 checks at each temperature pass (``make trim-shifter`` after the power-down mode was added, which also repeated the code results of the table above).
+The enable stage sits in the same block. In the same bench its pin follows dvdd through 50 Ohm, and en, en_ab and en_out are checked: below 20 % of avdd with avdd up and dvdd still down (avdd first, 5.5 us), and above 80 % of avdd after power-up and after the flip, in both supply orders. A stand-in for ncasc follows avdd at 1.5 V. All 30 checks at each temperature pass (``make trim-shifter`` after the power-down mode was added, which also repeated the code results of the table above).
 
 Running
 -------

@@ -5,7 +5,7 @@ crossings_saved_goal := $(.DEFAULT_GOAL)
 
 CROSSINGS = ss_m40_3v0_low ss_85_3v0_low ff_m40_3v6_high ff_85_3v6_high ff_85_3v0_low ff_m40_3v0_low \
   sf_m40_3v0 sf_m40_3v6 fs_m40_3v0 fs_m40_3v6 fs_85_3v6
-CROSSING_BENCHES = loop settle offset_cm trim_range buffer iq short
+CROSSING_BENCHES = loop settle offset_cm trim_range buffer iq short power_down entry wake
 CROSSING_JOBS = 3
 
 crossing_config = crossings/ocarail.toml

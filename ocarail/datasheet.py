@@ -35,6 +35,20 @@ CURVES = {
 }
 TRIM_CODES = Path("spec/model") / TYPICAL / "trim_codes.csv"
 
+# wake bench: one curve for each trim code and input side
+WAKE_COLUMNS = ["time", "v(enable)", "v(out)"]
+WAKE_CASES = [(code, side) for code in (0, procedure.TOP_CODE) for side in (0, 1)]
+WAKE_SIDES = {0: "inp at 0.3 V", 1: "inp at VDD - 0.3 V"}
+
+# rows of the power-down section, in the order of its table
+POWER_DOWN_ROWS = ["pd_current", "pd_dvdd_absent", "wake", "pd_entry", "pd_entry_devices", "pd_leakage",
+                   "pd_leakage_corners", "pd_pin_driven"]
+SHORT_PEAK = "peak_ma"
+TOP_CELL = ROOT / "circuits/ocarail.spice"
+
+NEEDED_ROWS = ["ugb", "pm", "settle", "noise", "trim_range", "offset_trimmed", "startup", "short_circuit",
+               *POWER_DOWN_ROWS]
+
 STATUS_WORDS = {"met": "met", "missed": "missed", "measured": "reported", "not measured": "not measured"}
 
 
@@ -275,6 +289,7 @@ class Summary:
     least: Value | None = None
     typical: float | None = None
     greatest: Value | None = None
+    values: list = field(default_factory=list)
 
 
 def worst(row, values):
@@ -300,7 +315,7 @@ def summarize(row, values, status, run_source):
         raise DatasheetError(f"row {row.name} is not measured in signoff's table, but the run holds figures of it")
 
     sources = {("model" if row.is_model or value.netlist == "model" else run_source) for value in values}
-    summary = Summary(row, status, " and ".join(sorted(sources)))
+    summary = Summary(row, status, " and ".join(sorted(sources)), values=list(values))
 
     if row.samples:
         summary.least = min(values, key=lambda value: value.value)
@@ -411,6 +426,56 @@ def step_edges(time, signal):
     return time[rises[0] + 1], time[falls[0] + 1]
 
 
+def enable_edge(data, path):
+    """Time at which v(enable) first rises through its middle level."""
+    time, enable = data[:, 0], data[:, 1]
+    above = enable > (enable.min() + enable.max()) / 2
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if rises.size == 0:
+        raise DatasheetError(f"{path}: v(enable) has no rising edge")
+    return time[rises[0] + 1]
+
+
+def slowest_wake(summary):
+    """The wake row's figure at the corner where the wake-up takes longest."""
+    if summary.typical is None:
+        raise DatasheetError(f"row {summary.row.name} has no figure, so no corner can be chosen for the wake-up curve")
+    return summary.greatest or Value(TYPICAL, summary.typical, summary.source)
+
+
+def wake_curves(folder, run_folder):
+    """The wake bench's curves of one run folder, each with the time of its enable edge."""
+    curves = {}
+    for code, side in WAKE_CASES:
+        path = Path(folder) / "spec/wake" / run_folder / f"curve_wake_{code}_{side}.txt"
+        data = read_curve(path, WAKE_COLUMNS)
+        curves[code, side] = (data, enable_edge(data, path))
+    return curves
+
+
+def short_peaks(run, values):
+    """The short bench's peak current at wake-up into a short, from the log of each of its runs.
+
+    The peak is printed by the bench but belongs to no row, so values.csv does not hold it.
+    """
+    peaks = []
+    for value in {value.folder: value for value in values}.values():
+        log = Path(run) / "spec/short" / value.folder / "run.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log} is missing")
+        lines = [line for line in log.read_text().splitlines() if line.startswith(f"{SHORT_PEAK} = ")]
+        if len(lines) != 1:
+            raise DatasheetError(f"{log}: {len(lines)} {SHORT_PEAK} lines, not 1")
+        try:
+            peak = float(lines[0].split("=", 1)[1])
+        except ValueError:
+            raise DatasheetError(f"{log}: {lines[0]!r} is not a number") from None
+        if not math.isfinite(peak):
+            raise DatasheetError(f"{log}: {lines[0]!r} is not a finite number")
+        peaks.append(Value(value.where, peak, value.netlist))
+    return peaks
+
+
 # figures
 
 def save(figure, path):
@@ -503,6 +568,31 @@ def plot_noise(curves, limit, path):
     save(figure, path)
 
 
+def plot_wake(curves, wake_us, path):
+    figure = Figure(figsize=(6.4, 5.0))
+    voltage, error = figure.subplots(2, 1, sharex=True)
+    for index, ((code, side), (data, edge)) in enumerate(curves.items()):
+        shown = (data[:, 0] - edge) * 1e6
+        if index == 0:
+            voltage.plot(shown, data[:, 1], "--", color="grey", label="v(enable)")
+        out = data[:, 2]
+        label = f"code {code}, {WAKE_SIDES[side]}"
+        voltage.plot(shown, out, label=label)
+        error.plot(shown, (out - out[-1]) * 1e3, label=label)
+    for axes in (voltage, error):
+        axes.axvline(wake_us, color="grey", linestyle=":", linewidth=0.8)
+        axes.grid(True, linewidth=0.5)
+    for bound in (-1, 1):
+        error.axhline(bound, color="grey", linewidth=0.8)
+    error.set_ylim(-5, 5)
+    error.set_xlim(-0.5, max(2 * wake_us, 1.5))
+    voltage.set_ylabel("voltage (V)")
+    error.set_ylabel("v(out) error (mV)")
+    error.set_xlabel("time from enable at 50 % of dvdd (us)")
+    voltage.legend(fontsize="small", loc="upper left")
+    save(figure, path)
+
+
 # text
 
 def number(value):
@@ -578,7 +668,7 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def characteristics_table(summaries, configuration):
+def characteristics_table(summaries, configuration, benches=False):
     rows = []
     for summary in summaries:
         row = summary.row
@@ -589,8 +679,33 @@ def characteristics_table(summaries, configuration):
         if summary.least is not None:
             cells[0] = f"{number(summary.least.value)} ({table_place(summary.least, row)})"
             cells[2] = f"{number(summary.greatest.value)} ({table_place(summary.greatest, row)})"
-        rows.append([parameter, conditions(row), limit_text(row), *cells, row.unit, summary.source, summary.status])
-    return table(["Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Status"], rows)
+        bench = [row.bench] if benches else []
+        rows.append([parameter, conditions(row), limit_text(row), *cells, row.unit, *bench, summary.source,
+                     summary.status])
+    header = ["Parameter", "Conditions", "Limit", "Min", "Typ", "Max", "Unit"]
+    return table(header + (["Bench"] if benches else []) + ["Source", "Status"], rows)
+
+
+def notes_text(summaries):
+    """A sentence for each missed row, and one for each bench that gave no figure."""
+    notes = []
+    for summary in summaries:
+        if not summary.status.startswith("missed"):
+            continue
+        value = summary.greatest if summary.row.maximum is not None else summary.least
+        value = value or Value(TYPICAL, summary.typical, "")
+        notes.append(f"The {summary.row.name} row{' (stretch)' if summary.row.stretch else ''} is missed, "
+                     f"with {number(value.value)} {summary.row.unit} at {place(value)} "
+                     f"against a limit of {limit_text(summary.row).removesuffix(' (stretch)')} {summary.row.unit}.")
+    benches = {}
+    for summary in summaries:
+        if summary.status.startswith("not measured"):
+            benches.setdefault(summary.row.bench, []).append(
+                summary.row.name + (" (stretch)" if summary.row.stretch else ""))
+    for bench, names in benches.items():
+        notes.append(f"The {listing(names)} row{'s are' if len(names) > 1 else ' is'} not measured, because the "
+                     f"{bench} bench gave no figure in this run.")
+    return " ".join(notes)
 
 
 def relative(path):
@@ -632,6 +747,43 @@ def readme_parts(path):
     return diagram, "\n".join(lines)
 
 
+def top_pins(path=TOP_CELL):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    words = []
+    for line in path.read_text().splitlines():
+        if words and line.startswith("+"):
+            words += line[1:].split()
+        elif words:
+            break
+        elif line.lower().startswith(f".subckt {path.stem} "):
+            words = line.split()[2:]
+    if not words:
+        raise DatasheetError(f"{path}: no .subckt {path.stem}")
+    return [word for word in words if "=" not in word]
+
+
+def check_ports(ports, pins, readme):
+    """Every pin of the top cell is in the README's ports table, and no other name is."""
+    names = []
+    for line in ports.splitlines()[2:]:
+        for name in line.strip("|").split("|")[0].replace(",", " ").split():
+            bus = re.fullmatch(r"([a-z_]+)(\d+)\.\.\1(\d+)", name)
+            if bus:
+                first, last = int(bus[2]), int(bus[3])
+                step = 1 if last >= first else -1
+                names += [f"{bus[1]}{index}" for index in range(first, last + step, step)]
+            else:
+                names.append(name)
+    missing = [pin for pin in pins if pin not in names]
+    if missing:
+        raise DatasheetError(f"{readme}: the Ports table does not list {listing(missing)} of the top cell")
+    unknown = [name for name in names if name not in pins]
+    if unknown:
+        raise DatasheetError(f"{readme}: the Ports table lists {listing(unknown)}, which the top cell does not have")
+
+
 def trim_conditions(path=ROOT / "benches/trim.py"):
     """Temperature and supply of the search, and the supplies that the trimmed part is read at."""
     try:
@@ -652,7 +804,24 @@ Both pairs fold into a cascoded summing stage. A Monticelli floating pair sets t
 common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A replica of \
 each output device limits the output current into a short to either rail. A 6-bit \
 binary-weighted current DAC sinks current from the summing stage to trim the offset, and its code is set once \
-at production test."""
+at production test. A low level on enable powers the buffer down and leaves out at high impedance."""
+
+POWER_DOWN = """\
+The enable pin is in the dvdd domain. While enable is high the buffer runs, and while it is low the buffer is \
+powered down. In power-down the bias lines are held at their rails (nbias, ncasc and vswitch at avss, pbias and \
+pcasc at avdd), the class-AB stack lines are pulled off, and gp is held at avdd and gn at avss together with the \
+inner nodes of the Miller capacitors. Both output devices are then off and out is high impedance, so the load \
+returns out to mid-supply. The reference current into ibias still flows, to avss through the hold on nbias, and \
+the supply current rows exclude it. The enable shifter runs from avdd and holds no state, so the buffer stays \
+powered down while dvdd is absent, in either supply order.
+
+On entry the class-AB stack lines are ramped off over about 50 ns, so the quiescent current of both output \
+devices falls together while the loop keeps out in place, and the output gates and the bias are held after that. \
+At wake-up the bias is released first, and the output stage follows once ncasc is up, so that the current \
+limiter's thresholds are in place before the output devices conduct.
+
+The trim code pins are static and their level shifters follow them whenever avdd is up, so the code set at \
+production test still applies after a wake-up and no trim is repeated."""
 
 
 def trim_section(temperature, vdd, dvdd, supplies, row):
@@ -721,7 +890,11 @@ def write_datasheet(out, summaries, core_summaries, sources, config, readme, no_
     out = Path(out)
     images = out.parent / "datasheet"
     diagram, ports = readme_parts(readme)
+    check_ports(ports, top_pins(), readme)
     by_name = {summary.row.name: summary for summary in summaries}
+    missing = [name for name in NEEDED_ROWS if name not in by_name]
+    if missing:
+        raise DatasheetError(f"{config.name} has no row {listing(missing)}, which the datasheet needs")
 
     def worst_corner(name, low):
         summary = by_name[name]
@@ -752,6 +925,15 @@ def write_datasheet(out, summaries, core_summaries, sources, config, readme, no_
         anchor = dict(codes).get(procedure.MID_CODE)
         if anchor is not None:
             reach = [(0, anchor - down), (procedure.MID_CODE, anchor), (procedure.TOP_CODE, anchor + up)]
+    slowest = slowest_wake(by_name["wake"])
+    wake = wake_curves(sources.curves, slowest.folder)
+    short = by_name["short_circuit"]
+    peak_row = Row(name="short_wake_peak", figure=f"short.{SHORT_PEAK}", unit=short.row.unit,
+                   about="Peak current into a short to avss through 1 Ohm at wake-up", configuration=config.name)
+    if short.values:
+        peak = summarize(peak_row, short_peaks(sources.run, short.values), "reported", short.source)
+    else:
+        peak = Summary(peak_row, "not measured", short.source)
 
     temperature, vdd, supplies = trim_conditions()
     typical = next(corner for corner in config.corners if corner["name"] == TYPICAL)
@@ -768,6 +950,7 @@ def write_datasheet(out, summaries, core_summaries, sources, config, readme, no_
         (images / "trim_code.png").unlink(missing_ok=True)
     else:
         plot_trim(codes, reach, images / "trim_code.png")
+    plot_wake(wake, slowest.value, images / "wake.png")
 
     main_run = run_name(sources.run, sources.commit, True)
     netlists = f"{curve_source}, {curve_run}"
@@ -775,22 +958,13 @@ def write_datasheet(out, summaries, core_summaries, sources, config, readme, no_
                     f"{corner.get('params', {}).get('dvdd', 0):g} V", f"{corner['temp']:g} C",
                     corner.get("res", "typical")] for corner in config.corners]
 
-    missed = [summary for summary in summaries + core_summaries if summary.status.startswith("missed")]
-    unmeasured = [summary for summary in summaries + core_summaries if summary.status.startswith("not measured")]
-    notes = []
-    for summary in missed:
-        value = summary.greatest if summary.row.maximum is not None else summary.least
-        value = value or Value(TYPICAL, summary.typical, "")
-        notes.append(f"The {summary.row.name} row{' (stretch)' if summary.row.stretch else ''} is missed, "
-                     f"with {number(value.value)} {summary.row.unit} at {place(value)} "
-                     f"against a limit of {limit_text(summary.row).removesuffix(' (stretch)')} {summary.row.unit}.")
-    benches = {}
-    for summary in unmeasured:
-        benches.setdefault(summary.row.bench, []).append(
-            summary.row.name + (" (stretch)" if summary.row.stretch else ""))
-    for bench, names in benches.items():
-        notes.append(f"The {listing(names)} row{'s are' if len(names) > 1 else ' is'} not measured, because the "
-                     f"{bench} bench gave no figure in this run.")
+    power_down = [by_name[name] for name in POWER_DOWN_ROWS]
+    normal = [summary for summary in summaries if summary.row.name not in POWER_DOWN_ROWS]
+    startup = by_name["startup"]
+    startup_figure = "figure"
+    if startup.typical is not None:
+        startup_value = startup.greatest or Value(TYPICAL, startup.typical, "")
+        startup_figure = f"{number(startup_value.value)} us ({place(startup_value)})"
 
     if no_trim_curve:
         trim_figure = (f"The curve of offset against trim code is missing from this datasheet. It is drawn from "
@@ -830,7 +1004,7 @@ trim code at {procedure.MID_CODE} unless a row says otherwise. The reference is 
 
 ## Electrical characteristics
 
-{characteristics_table(summaries + core_summaries, config.name)}
+{characteristics_table(normal + core_summaries, config.name)}
 
 A row that holds at every corner is first reduced to its own figure at each corner (for example the lowest \
 unity-gain bandwidth over the common mode), and Min and Max are the extremes of that figure over the corners, \
@@ -841,7 +1015,32 @@ capacitance only, and ocarail_trim from its schematic with junction areas and es
 comes from {main_run}, and the {core_summaries[0].row.configuration} row from the sign-off run of that \
 configuration.
 
-{" ".join(notes)}
+{notes_text(normal + core_summaries)}
+
+## Power-down
+
+{POWER_DOWN}
+
+{characteristics_table(power_down + [short, peak], config.name, benches=True)}
+
+Min, Typ and Max are taken as in the electrical characteristics, and every figure comes from {main_run}. The \
+short bench ends with a wake-up into a short to avss, whose steady current is one of the short_circuit row's \
+figures at each corner, so that row is repeated here. The peak current of that wake-up belongs to no row and is \
+read from the short bench's log at each corner.
+
+{notes_text(power_down)}
+
+The start-up row's buffer bench ramps the input together with the supplies, so its {startup_figure} is the tail \
+of that ramp rather than the buffer's own start-up time. The wake bench holds inp \
+at its final value before enable rises, so the wake row's figure is the buffer's own.
+
+### Wake-up
+
+![Wake-up from power-down](datasheet/wake.png)
+
+Wake-up at {place(slowest)}, the corner of the slowest wake-up ({number(slowest.value)} us, dotted), for trim \
+codes 0 and {procedure.TOP_CODE} with inp at 0.3 V and at VDD - 0.3 V, with the output's error against its value at \
+the end of the run and the 1 mV band (wake bench, {netlists}).
 
 {trim_section(temperature, vdd, dvdd, supplies, by_name['offset_trimmed'].row)}
 

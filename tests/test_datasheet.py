@@ -10,8 +10,9 @@ from ocarail import datasheet
 from ocarail.datasheet import DatasheetError, Row, Value
 
 CASES = datasheet.ROOT / "tests/cases"
-CONFIG = CASES / "datasheet_ocarail.toml"
+CONFIG = CASES / "datasheet_power_down.toml"
 CORE_CONFIG = CASES / "datasheet_core.toml"
+README = CASES / "datasheet_readme.md"
 SOURCE = "extracted core, schematic trim DAC"
 
 VALUES = [
@@ -33,11 +34,31 @@ VALUES = [
     ("gain_span", "tt", 95.0), ("gain_span", "tt", 90.0), ("gain_span", "slow_hot", 88.0),
     ("gain_span", "fast_cold", 86.6),
     ("offset_spread", "tt, sigma of 3 samples", 1.28),
+    ("startup", "tt", 0.1989), ("startup", "slow_hot", 0.1985), ("startup", "fast_cold", 0.1991),
+    ("short_circuit", "tt", 14.87), ("short_circuit", "tt", 12.46), ("short_circuit", "slow_hot", 15.2),
+    ("short_circuit", "slow_hot", 13.1), ("short_circuit", "fast_cold", 14.1), ("short_circuit", "fast_cold", 12.2),
+    ("pd_current", "tt", 0.0003), ("pd_current", "slow_hot", 0.004), ("pd_current", "fast_cold", 0.0001),
+    ("pd_dvdd_absent", "tt", 0.028), ("pd_dvdd_absent", "tt", 0.0003), ("pd_dvdd_absent", "slow_hot", 0.09),
+    ("pd_dvdd_absent", "fast_cold", 0.01),
+    ("wake", "tt", 0.5566), ("wake", "tt", 0.5917), ("wake", "slow_hot", 0.6173), ("wake", "slow_hot", 0.6648),
+    ("wake", "fast_cold", 0.4861), ("wake", "fast_cold", 0.5135),
+    ("pd_entry", "tt", 0.07), ("pd_entry", "tt", 0.74), ("pd_entry", "slow_hot", 1.1), ("pd_entry", "fast_cold", 0.5),
+    ("pd_entry_devices", "tt", 0.0001), ("pd_entry_devices", "slow_hot", 0.002),
+    ("pd_entry_devices", "fast_cold", 0.00005),
+    ("pd_leakage", "tt", 0.03), ("pd_leakage", "tt", 0.22),
+    ("pd_leakage_corners", "tt", 0.03), ("pd_leakage_corners", "tt", 0.22), ("pd_leakage_corners", "slow_hot", 4.1),
+    ("pd_leakage_corners", "fast_cold", 0.01),
+    ("pd_pin_driven", "tt", 0.025), ("pd_pin_driven", "slow_hot", 0.04),
 ]
 UNITS = {"ugb": "MHz", "pm": "deg", "settle": "ns", "offset_trimmed": "mV", "trim_range": "mV", "iq": "mA",
-         "noise": "nV/rtHz", "gain_span": "dB", "offset_spread": "mV"}
+         "noise": "nV/rtHz", "gain_span": "dB", "offset_spread": "mV", "startup": "us", "short_circuit": "mA",
+         "pd_current": "uA", "pd_dvdd_absent": "uA", "wake": "us", "pd_entry": "mV", "pd_entry_devices": "uA",
+         "pd_leakage": "nA", "pd_leakage_corners": "nA", "pd_pin_driven": "uA"}
+WAKE_SETTLING = {"tt": 0.12e-6, "slow_hot": 0.15e-6, "fast_cold": 0.10e-6}
+SHORT_PEAKS = {"tt": 17.3, "slow_hot": 18.1, "fast_cold": 16.4}
 STATUSES = {"noise": "missed on the schematic (stretch)", "model_settle": "not measured",
-            "offset_spread": "measured on the schematic (stretch)"}
+            "offset_spread": "measured on the schematic (stretch)",
+            "pd_leakage_corners": "measured on the schematic (stretch)"}
 
 
 def write_values(folder, values, units=UNITS):
@@ -97,6 +118,24 @@ def write_curves(folder):
     (folder / "spec/model/tt").mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / "datasheet_trim_codes.csv", folder / "spec/model/tt/trim_codes.csv")
 
+    write_wake_curves(folder)
+    for corner, peak in SHORT_PEAKS.items():
+        (folder / "spec/short" / corner).mkdir(parents=True, exist_ok=True)
+        (folder / "spec/short" / corner / "run.log").write_text(
+            f"current_ma = 14.8\ncurrent_ma = 12.4\ncurrent_ma = 14.8\npeak_ma = {peak}\nNote: done\n")
+
+
+def write_wake_curves(folder, corners=WAKE_SETTLING):
+    """Enable rises at 1 us, and out leaves mid-supply for 0.3 V or 3.0 V with each corner's own time constant."""
+    time = np.linspace(0, 4e-6, 2001)
+    enable = np.where(time > 1.0005e-6, 1.8, 0.0)
+    for corner, tau in corners.items():
+        for code in (0, 63):
+            for side, final in ((0, 0.3), (1, 3.0)):
+                out = np.where(time > 1.0005e-6, final + (1.65 - final) * np.exp(-(time - 1.0005e-6) / tau), 1.65)
+                write_curve(folder / "spec/wake" / corner / f"curve_wake_{code}_{side}.txt",
+                            ["time", "v(enable)", "v(out)"], [time, enable, out])
+
 
 def make_runs(folder):
     run, core = folder / "ocarail", folder / "ocarail_core"
@@ -128,7 +167,7 @@ def generate(runs, tmp_path, *extra):
     run, core = runs
     out = tmp_path / "doc/datasheet.md"
     status = datasheet.main(["--run", str(run), "--core-run", str(core), "--config", str(CONFIG),
-                             "--core-config", str(CORE_CONFIG), "--out", str(out), *extra])
+                             "--core-config", str(CORE_CONFIG), "--readme", str(README), "--out", str(out), *extra])
     return status, out
 
 
@@ -266,7 +305,7 @@ def test_curve_captions_name_the_run(generated):
 def test_curves_from_second_folder(runs, tmp_path):
     run, _ = runs
     curves = tmp_path / "curves"
-    for bench in ("loop", "settle", "offset_cm", "noise", "model"):
+    for bench in ("loop", "settle", "offset_cm", "noise", "model", "wake"):
         shutil.move(run / "spec" / bench, curves / "spec" / bench)
     write_netlists(curves, core="ocarail_core.schematic.spice")
     status, out = generate(runs, tmp_path, "--curves", str(curves))
@@ -339,7 +378,8 @@ def test_met_row_without_figure_fails(runs, tmp_path, capsys):
 
 @pytest.mark.parametrize("path", ["spec/loop/fast_cold/curve_loop.txt", "spec/settle/slow_hot_vdd_3.0/curve_settle.txt",
                                   "spec/offset_cm/slow_hot/curve_offset_cm.txt", "spec/noise/slow_hot/curve_noise.txt",
-                                  "spec/trim_range/tt/run.log"])
+                                  "spec/trim_range/tt/run.log", "spec/wake/slow_hot/curve_wake_63_1.txt",
+                                  "spec/short/fast_cold/run.log"])
 def test_missing_curve_fails(runs, tmp_path, capsys, path):
     (runs[0] / path).unlink()
     status, out = generate(runs, tmp_path)
@@ -478,3 +518,184 @@ def test_commit_from_input_hashes(tmp_path):
         assert datasheet.run_commit(run, root=tmp_path) == found
     (run / "report.json").write_text("{not json")
     assert datasheet.run_commit(run, root=tmp_path) is None
+
+
+# power-down
+
+def wake_summary(values):
+    row = Row(name="wake", figure="wake.wake_us", about="wake", unit="us", maximum=1)
+    return datasheet.summarize(row, values, "met", SOURCE)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_wake_corner(reverse):
+    values = [Value("tt", 0.5566, "schematic"), Value("tt", 0.5917, "schematic"),
+              Value("slow_hot", 0.6173, "schematic"), Value("slow_hot", 0.6648, "schematic"),
+              Value("fast_cold", 0.4861, "schematic"), Value("fast_cold", 0.5135, "schematic")]
+    values = values[::-1] if reverse else values
+    slowest = datasheet.slowest_wake(wake_summary(values))
+    assert (slowest.corner, slowest.folder, slowest.value) == ("slow_hot", "slow_hot", 0.6648)
+
+
+def test_slowest_wake_of_one_corner_is_typical():
+    slowest = datasheet.slowest_wake(wake_summary([Value("tt", 0.55, "schematic"), Value("tt", 0.59, "schematic")]))
+    assert (slowest.folder, slowest.value) == ("tt", 0.59)
+    row = Row(name="wake", figure="wake.wake_us", about="wake", unit="us", maximum=1)
+    with pytest.raises(DatasheetError, match="no corner can be chosen"):
+        datasheet.slowest_wake(datasheet.summarize(row, [], "not measured", SOURCE))
+
+
+def test_wake_curves_and_edges(tmp_path):
+    write_wake_curves(tmp_path)
+    curves = datasheet.wake_curves(tmp_path, "slow_hot")
+    assert list(curves) == [(0, 0), (0, 1), (63, 0), (63, 1)]
+    for (code, side), (data, edge) in curves.items():
+        assert edge == pytest.approx(1.002e-6)
+        # out settles with the slow_hot time constant, 0.15 us
+        time = edge + 0.15e-6
+        final = 0.3 if side == 0 else 3.0
+        out = np.interp(time, data[:, 0], data[:, 2])
+        assert out - final == pytest.approx((1.65 - final) * np.exp(-1), rel=0.02)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_wake_curve_taken_at_slowest_corner(runs, tmp_path, reverse):
+    run = runs[0]
+    if reverse:
+        lines = (run / "spec/values.csv").read_text().splitlines()
+        (run / "spec/values.csv").write_text("\n".join(lines[:1] + lines[:0:-1]) + "\n")
+    for corner in ("tt", "fast_cold"):
+        shutil.rmtree(run / "spec/wake" / corner)
+    status, out = generate(runs, tmp_path)
+    assert status == 0
+    text = out.read_text()
+    assert "Wake-up at slow_hot, the corner of the slowest wake-up (0.6648 us, dotted)" in text
+    assert (out.parent / "datasheet/wake.png").stat().st_size < 80_000
+
+
+def test_power_down_section(generated):
+    text = generated[2]
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert headings.index("## Power-down") == headings.index("## Electrical characteristics") + 1
+    section = text.split("## Power-down")[1].split("## Production trim")[0]
+    assert "While enable is high the buffer runs" in section
+    assert "no trim is repeated" in section
+
+    assert table_row(text, "Wake-up time to within 1 mV") == [
+        "Wake-up time to within 1 mV", "every corner", "at most 1", "0.5135 (fast_cold)", "0.5917",
+        "0.6648 (slow_hot)", "us", "wake", SOURCE, "met"]
+    assert table_row(text, "Leakage into out in power-down")[1:6] == ["tt only", "at most 10", "", "0.22", ""]
+    assert table_row(text, "Leakage into out in power-down, every corner")[-1] == "reported"
+    assert table_row(text, "Output device current with out driven by another source")[1] == "tt and slow_hot only"
+    assert table_row(text, "Peak current into a short to avss through 1 Ohm at wake-up") == [
+        "Peak current into a short to avss through 1 Ohm at wake-up", "every corner", "none", "16.4 (fast_cold)",
+        "17.3", "18.1 (slow_hot)", "mA", "short", SOURCE, "reported"]
+    assert section.count("| Steady current through out shorted to either rail |") == 1
+    characteristics = text.split("## Electrical characteristics")[1].split("## Power-down")[0]
+    assert "| Supply current in power-down |" not in characteristics
+    assert "| Steady current through out shorted to either rail |" in characteristics
+
+    assert "so its 0.1991 us (fast_cold) is the tail of that ramp rather than the buffer's own start-up" in section
+    assert "so the wake row's figure is the buffer's own" in section
+    assert f"1 mV band (wake bench, {SOURCE}, the last sign-off run)" in section
+    assert "(datasheet/wake.png)" in section
+    assert "| enable | input | 0 or dvdd | high runs the buffer, low powers it down |" in text
+
+
+@pytest.mark.parametrize("missing", ["wake", "pd_leakage", "startup", "short_circuit"])
+def test_missing_row_fails(runs, tmp_path, capsys, missing):
+    config = tmp_path / "config.toml"
+    text = CONFIG.read_text()
+    start = text.index(f'name = "{missing}"')
+    end = text.find("[[spec]]", start)
+    config.write_text(text[:text.rindex("[[spec]]", 0, start)] + (text[end:] if end > 0 else ""))
+    write_values(runs[0], [value for value in VALUES if value[0] != missing])
+    write_table(runs[0], config)
+    status, out = generate(runs, tmp_path, "--config", str(config))
+    assert status == 1
+    assert f"has no row {missing}, which the datasheet needs" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name", ["wake", "pd_current"])
+def test_power_down_row_without_figure_fails(runs, tmp_path, capsys, name):
+    write_values(runs[0], [value for value in VALUES if value[0] != name])
+    status, out = generate(runs, tmp_path)
+    assert status == 1
+    assert f"{name} is met" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("log, message", [
+    ("current_ma = 14.8\n", "0 peak_ma lines"),
+    ("peak_ma = 17.3\npeak_ma = 17.4\n", "2 peak_ma lines"),
+    ("peak_ma = high\n", "not a number"),
+    ("peak_ma = nan\n", "not a finite number"),
+])
+def test_garbled_short_log_fails(runs, tmp_path, capsys, log, message):
+    (runs[0] / "spec/short/slow_hot/run.log").write_text(log)
+    status, out = generate(runs, tmp_path)
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_wake_curve_without_edge_fails(runs, tmp_path, capsys):
+    path = runs[0] / "spec/wake/slow_hot/curve_wake_0_0.txt"
+    time = np.linspace(0, 4e-6, 101)
+    write_curve(path, ["time", "v(enable)", "v(out)"], [time, np.zeros_like(time), np.full_like(time, 1.65)])
+    status, out = generate(runs, tmp_path)
+    assert status == 1
+    assert "v(enable) has no rising edge" in capsys.readouterr().err
+    assert not (out.parent / "datasheet").exists()
+
+
+def test_short_peak_not_measured_with_short_bench(runs, tmp_path):
+    write_values(runs[0], [value for value in VALUES if value[0] != "short_circuit"])
+    write_table(runs[0], CONFIG, {**STATUSES, "short_circuit": "not measured"})
+    status, out = generate(runs, tmp_path)
+    assert status == 0
+    text = out.read_text()
+    assert table_row(text, "Peak current into a short to avss through 1 Ohm at wake-up")[3:] == [
+        "", "", "", "mA", "short", SOURCE, "not measured"]
+    assert "The short_circuit row is not measured, because the short bench gave no figure" in text
+
+
+# ports
+
+def test_top_cell_pins():
+    pins = datasheet.top_pins()
+    assert pins[:3] == ["avdd", "avss", "dvdd"]
+    assert "enable" in pins and "trim0" in pins
+
+
+@pytest.mark.parametrize("line, message", [
+    ("| enable | input | 0 or dvdd | high runs the buffer |\n", None),
+    ("", "does not list enable of the top cell"),
+    ("| enable, sleep | input | 0 or dvdd | power-down |\n", "lists sleep, which the top cell does not have"),
+])
+def test_ports_table_follows_top_cell(tmp_path, line, message):
+    text = README.read_text()
+    readme = tmp_path / "README.md"
+    readme.write_text(text.replace("| enable | input | 0 or dvdd | high runs the buffer, low powers it down |\n", line))
+    _, ports = datasheet.readme_parts(readme)
+    pins = datasheet.top_pins()
+    if message is None:
+        datasheet.check_ports(ports, pins, readme)
+    else:
+        with pytest.raises(DatasheetError, match=message):
+            datasheet.check_ports(ports, pins, readme)
+
+
+def test_readme_without_enable_fails(runs, tmp_path, capsys):
+    readme = tmp_path / "README.md"
+    readme.write_text("\n".join(line for line in README.read_text().splitlines() if not line.startswith("| enable")))
+    status, out = generate(runs, tmp_path, "--readme", str(readme))
+    assert status == 1
+    assert "does not list enable" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_project_readme_lists_every_pin():
+    _, ports = datasheet.readme_parts(datasheet.ROOT / "README.md")
+    datasheet.check_ports(ports, datasheet.top_pins(), "README.md")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench of the buffer model: block runs, the model, and the transistor step beside it."""
+"""Command bench of the buffer model: block runs, the model, and the transistor step and wake-up beside it."""
 
 import math
 import os
@@ -24,6 +24,12 @@ OVERDRIVE = 0.3
 EXCESS_TAIL = 20e-9
 HELD_EDGE = 100.5e-9
 NOISE_SPOT = 1e6
+WAKE_EDGE = 1e-6
+WAKE_STOP = 4e-6
+WAKE_FINAL = (3.5e-6, 4e-6)
+WAKE_BAND = 1e-3
+WAKE_CODES = (0, 63)
+RELEASE_STOP = 2e-6
 
 
 class BenchError(RuntimeError):
@@ -32,7 +38,7 @@ class BenchError(RuntimeError):
 
 # decks
 
-def deck(title, header, netlist, body, control):
+def deck(title, header, netlist, body, control, enable=("ven enable dvdd 0",)):
     lines = [f"* {title}",
              f'.include "{header}"',
              f'.include "{netlist}"',
@@ -43,7 +49,7 @@ def deck(title, header, netlist, body, control):
              "vmid mid 0 {vdd/2}",
              "xref avdd ibias reference",
              "xload out mid load",
-             "ven enable dvdd 0",
+             *enable,
              *body,
              ".control",
              "set wr_singlescale",
@@ -142,6 +148,21 @@ def trajectory_step(start, final, gp, gn, times, levels):
     return body, control
 
 
+def enable_step(dvdd):
+    """enable rising at WAKE_EDGE through 50 Ohm with a 1 ns edge, as in the wake bench."""
+    return (f"ven enable_source 0 pwl(0 0 {WAKE_EDGE:g} 0 {WAKE_EDGE + 1e-9:g} {dvdd:g})",
+            "ren enable_source enable 50")
+
+
+def output_release(vdd):
+    """Wake-up with inp at mid-supply, where out needs no slewing: enable and en_out."""
+    body = ["xcode dvdd trim5 trim4 trim3 trim2 trim1 trim0 code32",
+            f"vin in 0 dc {vdd / 2:g}", "rin in inp 50", DUT.format(inn="out")]
+    control = ["save v(enable) v(xdut.en_out)", f"tran 1n {RELEASE_STOP:g}",
+               "wrdata release.txt v(enable) v(xdut.en_out)"]
+    return body, control
+
+
 def quasi_static(start, levels, current, capacitance):
     """Times at which a ramp at the rate I/C reaches each level from start."""
     order = levels if levels[0] == start else levels[::-1]
@@ -158,6 +179,43 @@ def transistor_step():
             "rin in inp 50", DUT.format(inn="out")]
     control = ["save v(out)", "tran 0.2n 5.5u", "wrdata step.txt v(out)"]
     return body, control
+
+
+def wake_cases(vdd):
+    return [(name, level, code) for code in WAKE_CODES for name, level in (("low", LOW), ("high", vdd - 0.3))]
+
+
+def transistor_wake(vdd, dvdd):
+    """The wake bench's cases: inp near each rail, the codes of WAKE_CODES."""
+    body = [*CODE_PINS, f"vin in 0 dc {LOW:g}", "rin in inp 50", DUT.format(inn="out")]
+    control = ["save v(out) v(enable)"]
+    for name, level, code in wake_cases(vdd):
+        control += [f"alter vt{bit} dc = {dvdd if code >> bit & 1 else 0:g}" for bit in range(6)]
+        control += [f"alter vin dc = {level:g}", f"tran 1n {WAKE_STOP:g}",
+                    f"wrdata wake_{name}_code{code}.txt v(out) v(enable)", "destroy all"]
+    return body, control
+
+
+def wake_figures(folder, vdd, dvdd):
+    """Transistor wake time of each case from its record, keyed by (name, level, code)."""
+    figures = {}
+    for name, level, code in wake_cases(vdd):
+        data = table(folder, f"wake_{name}_code{code}.txt", 3)
+        try:
+            figures[name, level, code] = model.wake_time(data[:, 0], data[:, 1], data[:, 2], dvdd / 2,
+                                                         WAKE_FINAL, WAKE_BAND)
+        except ValueError as error:
+            raise BenchError(f"wake_{name}_code{code}.txt: {error}") from None
+    return figures
+
+
+def release_figure(folder, vdd, dvdd):
+    """Time from enable at half of dvdd to en_out at half of avdd."""
+    data = table(folder, "release.txt", 3)
+    try:
+        return model.release_delay(data[:, 0], data[:, 1], data[:, 2], dvdd / 2, vdd / 2)
+    except ValueError as error:
+        raise BenchError(f"release.txt: {error}") from None
 
 
 # running and reading
@@ -198,7 +256,7 @@ def table(folder, name, columns):
 
 
 def parameters_from_runs(folder, header, netlist, vdd, dvdd):
-    run = lambda name, parts, title: simulate(folder, name, deck(title, header, netlist, *parts))
+    run = lambda name, parts, title, **options: simulate(folder, name, deck(title, header, netlist, *parts, **options))
 
     closed = run("closed", closed_loop(vdd, dvdd), "unity gain: end levels, offset, trim codes, noise")
     offset = table(folder, "offset.txt", 2)
@@ -239,11 +297,14 @@ def parameters_from_runs(folder, header, netlist, vdd, dvdd):
         excess[-1] = 0.0
         edges[name] = model.Slew(driven_levels, slew_current[driven], capacitance[driven], since, excess)
 
+    run("release", output_release(vdd), "release of the output stage at wake-up", enable=enable_step(dvdd))
+
     parameters = model.Parameters(
         vdd=vdd, loops=loops, rise=edges["rise"], fall=edges["fall"],
         offset_cm=offset[:, 0], offset=offset[:, 1],
         trim_offset32=mid, trim_steps=np.array(steps),
-        noise_frequency=noise[:, 0], noise_density=noise[:, 1])
+        noise_frequency=noise[:, 0], noise_density=noise[:, 1],
+        wake_delay=release_figure(folder, vdd, dvdd))
     return parameters, trim_codes, max(fit_errors)
 
 
@@ -294,7 +355,13 @@ def main():
         simulate(folder, "step", deck("transistor step", header, netlist, *transistor_step()))
         data = table(folder, "step.txt", 2)
         transistor = step_figures(data[:, 0], data[:, 1])
-    except (BenchError, model.ParameterError) as error:
+
+        simulate(folder, "wake", deck("wake-up from power-down", header, netlist, *transistor_wake(vdd, dvdd),
+                                      enable=enable_step(dvdd)))
+        woken = wake_figures(folder, vdd, dvdd)
+        modelled = {(name, level, code): model.wake(parameters, level, code, WAKE_BAND)
+                    for name, level, code in woken}
+    except (BenchError, model.ParameterError, ValueError) as error:
         sys.exit(f"model bench: {error}")
 
     predicted = model_step(parameters)
@@ -316,6 +383,11 @@ def main():
     print(f"trim_lsb_mv = {parameters.trim_steps[-1] * 1e3:.4f}")
     print(f"en_model_nv = {parameters.noise(NOISE_SPOT) * 1e9:.2f}")
     print(f"thd_dbc = {model.thd(parameters):.2f}")
+    print(f"wake_delay_us = {parameters.wake_delay * 1e6:.4f}")
+    for (name, level, code), tran in woken.items():
+        print(f"wake_{name}_code{code}_transistor_us = {tran * 1e6:.4f}")
+        print(f"wake_{name}_code{code}_model_us = {modelled[name, level, code] * 1e6:.4f}")
+        print(f"wake_error_pct = {abs(modelled[name, level, code] - tran) / tran * 100:.2f}")
 
 
 if __name__ == "__main__":

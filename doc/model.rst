@@ -40,6 +40,9 @@ Every parameter comes from a block run at the same corner, on the netlist that t
    * - Input noise
      - .noise at mid-supply, 1 kHz to 100 MHz
      - input noise density, interpolated in log-log
+   * - Wake-up delay
+     - enable raised at 1 us with inp at mid-supply and code 32: time from enable at half of dvdd to en_out at half of avdd
+     - out is held at mid-supply for this time, then the loop takes over
 
 The dynamic excess carries what a static operating point cannot. When the input steps up, the NMOS tail's drain jumps by about 1.1 V and the tail carries about 30 uA more for some tens of nanoseconds (157 uA against 126 uA at tt in a schematic run with the tail current saved). The idle PMOS pair's tail node follows the falling output while its pair is off (0.42 V at tt in a schematic run with the node saved), and it must be charged again at the handover before the PMOS pair conducts, so the falling edge pauses near 1 V. A first cut without the excess missed the rising edge by 22 % at tt (doc/failures/model_static_slew.rst).
 
@@ -83,3 +86,63 @@ The model bench runs the settle bench's step (0.3 V to 2.7 V and back, 1 ns edge
      - -81.7 dBc
 
 The model settles the rising edge 4 ns to 6 ns early at every corner. On the falling edge at tt and at the fast corners it reaches the handover pause near 0.7 V instead of 1.0 V, because the excess is tabulated against the time from the edge and the model runs ahead of the quasi-static path in the first 50 ns. Its 20 % to 80 % fall slew therefore reads 28.4 V/us to 34.4 V/us there against the transistors' 20.5 V/us to 22.1 V/us, although the settling times agree within 10 %. At the slow corners both fall slews agree within 4 %. THD comes from the model alone, through the offset's curve over the common mode and the change of gain and bandwidth with the output level. It is a stretch row, so it is printed and gates nothing.
+
+Wake-up
+-------
+
+When enable rises, the enable shifter releases the bias lines first and the output stage (en_ab and en_out) only once the bias is ready. Until then out is high impedance and the load holds it at mid-supply. The model's wake-up is the wake-up delay followed by the model's own large-signal response from out held at mid-supply to the input level, with G(s) taken at the input level. Its wake time ends when out is within 1 mV of the model's settled output for that input and code. The dynamic excess is left out, because the input has been at its level all through the bias start and no input edge comes before the release.
+
+The delay is taken from en_out rather than from out. With inp at mid-supply out has nowhere to go, and en_out is the last line that the shifter releases (en_ab crosses 3.5 ns before it at tt) and switches within a few nanoseconds, so the delay needs no band on a waveform. It hardly depends on the input. In schematic runs at tt with code 0 it was 417.5 ns with inp at mid-supply, 425.0 ns at 0.3 V and 417.9 ns at 3.0 V.
+
+The model bench runs the wake bench's four cases again on the transistors in a deck of its own. Enable rises at 1 us through 50 Ohm with a 1 ns edge, inp is held at 0.3 V or at VDD - 0.3 V, the code is 0 or 63, and the wake time runs from enable at half of dvdd to out within 1 mV of its mean over 3.5 us to 4 us. No row reads the figures that it prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Meaning
+   * - wake_delay_us
+     - the model's wake-up delay
+   * - wake_<side>_code<code>_transistor_us, wake_<side>_code<code>_model_us
+     - wake time of the transistors and of the model, side low (inp at 0.3 V) or high (inp at VDD - 0.3 V), code 0 or 63
+   * - wake_error_pct
+     - difference between the two wake times in percent of the transistors' time, for each case in the order low and high at code 0, then at code 63
+
+.. list-table:: Wake time in ns, transistors / model and the error, model bench on the schematic (``signoff sim signoff/ocarail.toml model --schematic``, circuits of f8d6bcb)
+   :header-rows: 1
+
+   * - Corner
+     - Delay
+     - 0.3 V, code 0
+     - VDD - 0.3 V, code 0
+     - 0.3 V, code 63
+     - VDD - 0.3 V, code 63
+   * - tt
+     - 417.6
+     - 556.6 / 489.4, 12.1 %
+     - 558.1 / 465.8, 16.5 %
+     - 550.8 / 487.6, 11.5 %
+     - 591.7 / 467.1, 21.1 %
+   * - slow_cold
+     - 407.8
+     - 517.5 / 471.4, 8.9 %
+     - 518.0 / 454.2, 12.3 %
+     - 506.3 / 469.6, 7.2 %
+     - 543.0 / 455.5, 16.1 %
+   * - fast_cold
+     - 403.7
+     - 486.1 / 470.3, 3.3 %
+     - 497.9 / 447.4, 10.2 %
+     - 474.4 / 469.0, 1.1 %
+     - 513.4 / 448.3, 12.7 %
+   * - fast_hot
+     - 429.3
+     - 587.1 / 497.3, 15.3 %
+     - 589.5 / 475.3, 19.4 %
+     - 586.3 / 495.3, 15.5 %
+     - 632.7 / 476.7, 24.7 %
+
+The transistor times agree within 0.1 ns with the wake bench's at every corner listed (``signoff sim signoff/ocarail.toml wake --schematic``). The model bench stops at slow_hot on the schematic before it reaches the wake-up, because its open-loop deck finds the operating point at the 1.7 V common mode only through ngspice's transient fallback, which the bench refuses. The wake-up leaves that deck as it was, and slow_hot has no row.
+
+The model wakes 5 ns to 156 ns early at these corners, for two reasons that lie outside it. The trim DAC's unit gate line (ngate in ocarail_trim) is still settling when the output stage is released, 37 mV above its final level 60 ns after the release and falling with a time constant of about 56 ns at code 0 (schematic runs at tt with inp at mid-supply and the nodes saved). The DAC's current overshoots with it and so does the trim offset, which codes 0 and 63 move by about 23 mV. With inp at mid-supply out therefore comes within 1 mV 144 ns and 168 ns after the release at codes 0 and 63, against 68 ns at code 32. The output devices' gates and the Miller capacitors' inner nodes also start from the rails, and in the same runs out first dips by 380 mV to 480 mV, reaching its lowest about 20 ns after the release. With inp at VDD - 0.3 V out has to make up this dip before it rises, and those cases show the larger errors. The wake-up adds about 20 s a corner to the bench on the schematic, of which the four-case deck takes 16 s.

@@ -8,7 +8,8 @@ stage, followed by the high-frequency part G(s) of the measured open-loop respon
 
 with wu = 2 pi GBW and p1 = wu / A0. A0, GBW and G(s) come from the open-loop AC at each common
 mode, SR = I / C on each edge from the slewing current and capacitance at each output level, vos
-from the DC sweep over common mode, and the trim steps from the code runs.
+from the DC sweep over common mode, the trim steps from the code runs, and the wake-up delay from
+the release of the output stage after enable rises.
 """
 
 import json
@@ -81,6 +82,7 @@ class Parameters:
     trim_steps: np.ndarray
     noise_frequency: np.ndarray
     noise_density: np.ndarray
+    wake_delay: float
 
     def loop(self, cm):
         """The open loop measured at the common mode nearest to cm."""
@@ -215,6 +217,7 @@ def from_record(record):
         trim_steps=_array(trim, "steps", "trim", CODE_BITS),
         noise_frequency=frequency,
         noise_density=density,
+        wake_delay=_number(record.get("wake") or {}, "delay", "wake", True),
     )
 
 
@@ -235,6 +238,7 @@ def to_record(parameters):
         "offset": {"cm": parameters.offset_cm.tolist(), "offset": parameters.offset.tolist()},
         "trim": {"offset32": parameters.trim_offset32, "steps": parameters.trim_steps.tolist()},
         "noise": {"frequency": parameters.noise_frequency.tolist(), "density": parameters.noise_density.tolist()},
+        "wake": {"delay": parameters.wake_delay},
     }
 
 
@@ -320,11 +324,23 @@ def _state_space(loop):
     return np.real(a), np.real(b).ravel(), np.real(c).ravel(), float(np.real(d).ravel()[0]) if np.size(d) else 0.0
 
 
-def transient(parameters, source, stop, loop, code=MID_CODE, start=None, edge=None, max_step=0.5e-9, dense=0.1e-9):
+def settled_output(parameters, vin, code=MID_CODE, guess=None):
+    """Unity-gain output settled on a constant input, with the offset and the finite gain."""
+    trim = parameters.trim_shift(code)
+    vout = vin if guess is None else guess
+    for _ in range(20):
+        gain = parameters.gain(vout)
+        vout = gain / (1 + gain) * (vin + parameters.input_offset(vout) + trim)
+    return vout
+
+
+def transient(parameters, source, stop, loop, code=MID_CODE, start=None, edge=None, held=None, max_step=0.5e-9,
+              dense=0.1e-9):
     """Unity-gain output for an input source(t) in volts, from t = 0 to stop in seconds.
 
     The loop's G(s) serves the whole run, so a run covers one edge or one common-mode region.
-    The run starts settled at the output level start (default: the input at t = 0).
+    The run starts settled on the input at t = 0, with start as the first guess of that level, or,
+    when held is given, from the output held at that level as a power-down leaves it.
     """
     a, b, c, d = _state_space(loop)
     trim = parameters.trim_shift(code)
@@ -345,12 +361,8 @@ def transient(parameters, source, stop, loop, code=MID_CODE, start=None, edge=No
         dx = push - leak * y[0]
         return np.concatenate([[dx], a @ y[1:] + b * y[0]])
 
-    # settled start: x equals the output, G's states at their DC values for that input
-    v0 = source(0.0) if start is None else start
-    for _ in range(20):
-        gain = parameters.gain(v0)
-        v0 = gain / (1 + gain) * (source(0.0) + parameters.input_offset(v0) + trim)
-    x0 = v0
+    # x equals the output, G's states at their DC values for it
+    x0 = settled_output(parameters, source(0.0), code, start) if held is None else held
     states = -np.linalg.solve(a, b) * x0 if b.size else np.zeros(0)
     y0 = np.concatenate([[x0], states])
 
@@ -361,6 +373,18 @@ def transient(parameters, source, stop, loop, code=MID_CODE, start=None, edge=No
         raise RuntimeError(f"model transient failed: {solution.message}")
     vout = c @ solution.y[1:] + d * solution.y[0]
     return solution.t * NS, vout
+
+
+def wake(parameters, level, code=MID_CODE, band=1e-3, stop=1e-6):
+    """Time from enable to the output within band of its final value: the release delay, then the
+    large-signal response from out held at mid-supply to the input level."""
+    time, vout = transient(parameters, lambda t: level, stop, parameters.loop(level), code=code,
+                           held=parameters.vdd / 2)
+    final = settled_output(parameters, level, code)
+    settling = settling_time(time, vout, 0.0, final, band)
+    if not math.isfinite(settling):
+        raise ValueError(f"model wake-up to {level:g} V: not settled within {stop * 1e6:g} us")
+    return parameters.wake_delay + settling
 
 
 def settling_time(time, value, edge, final, band):
@@ -398,6 +422,42 @@ def edge_slew(time, value, edge, start, final):
         fraction = (level - value[k - 1]) / (value[k] - value[k - 1])
         crossings.append(time[k - 1] + fraction * (time[k] - time[k - 1]))
     return 0.6 * abs(final - start) / (crossings[1] - crossings[0])
+
+
+def crossing(time, value, level, rising=True, after=None):
+    """First time at or after `after` that the value crosses level in the given direction."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size or not np.all(np.isfinite(value)):
+        raise ValueError("crossing: the waveform is empty, uneven or not finite")
+    sign = 1.0 if rising else -1.0
+    above = sign * (value - level) >= 0
+    start = 1 if after is None else max(1, int(np.searchsorted(time, after)))
+    found = np.flatnonzero(above[start:] & ~above[start - 1:-1])
+    if found.size == 0:
+        edge = "rise" if rising else "fall"
+        raise ValueError(f"crossing: the waveform does not {edge} through {level:g}")
+    k = start + found[0]
+    fraction = (level - value[k - 1]) / (value[k] - value[k - 1])
+    return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
+
+
+def release_delay(time, enable, release, enable_level, release_level):
+    """Time from enable rising through enable_level to the release line rising through release_level."""
+    edge = crossing(time, enable, enable_level)
+    return crossing(time, release, release_level, after=edge) - edge
+
+
+def wake_time(time, vout, enable, enable_level, window, band):
+    """Time from enable rising through enable_level to vout within band of its mean over window."""
+    time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
+    edge = crossing(time, enable, enable_level)
+    late = (time >= window[0]) & (time <= window[1])
+    if vout.size != time.size or not np.any(late) or window[0] <= edge:
+        raise ValueError("wake time: no record of the final window after enable")
+    settling = settling_time(time, vout, edge, float(np.mean(vout[late])), band)
+    if not math.isfinite(settling):
+        raise ValueError("wake time: the output never settles")
+    return settling
 
 
 def ramp_source(points):

@@ -8,7 +8,7 @@ Construction
 
 Every block but the output stage is built the same way. Devices stand in rows with their fingers vertical, PMOS above an m2 routing channel and NMOS below it, and the summing stage has three rows with a channel between each pair. Inside a device every diffusion stripe of one net is strapped on m2, and the gate contacts are strapped on m2 along the edge that faces the channel. Each net of a block has one horizontal m2 track in the channel, and each strap reaches its track through a vertical m3 riser with via stacks at both ends. A riser crosses other tracks without contact, so the channel needs no other layer.
 
-In the script, a block is a table of its devices, one row a device with its sizes and nets, and a table of its risers, one line a device. The same few procedures read both, place the devices along their rows and compute every riser's position from the device sizes.
+In the script, a block is a table of its devices, one row a device with its sizes and nets, and a table of its risers, one line a device. The same few procedures read both, place the devices along their rows and compute every riser's position from the device sizes. A row can also be continued to the left of its first device, which leaves the devices already placed where they are.
 
 Every device keeps the generator's guard ring, which is its body tie. An NMOS ring is a p-tap to the substrate and is wired to avss, which is the only net that taps the substrate. A PMOS ring is an n-tap in the device's own n-well and is wired to the body net of the schematic. This gives xmpab its well on gp, xmpf_l on fa, xmpsab on sp and the PMOS input pair on tailp. The rings of the nulling resistors are p-taps on avss, which is also the resistors' third terminal.
 
@@ -21,6 +21,17 @@ The output stage is stacked from the core's bottom edge up: an m3 avss track, xm
 
 The nulling resistors stand beside xmpo, one at each side, and the Miller capacitors outside them.
 
+Power-down holds
+----------------
+
+Each hold is drawn in the cell of its own block, beside the net that it holds, and its ring is wired to its source rail. The gate nets of the holds have tracks of their own outside the supply tracks, the NMOS holds' below avss and the PMOS holds' above avdd. The bias block is placed at y 67.2 and the class-AB control at y 66.2, which puts the avss track of each at y 68.7, level with the limiter's, and the other tracks that the class-AB control shares with the limiter level with the limiter's as well.
+
+In the bias block, the holds continue both rows to the left of the first device: xmhnc, xmhvs and xmhnb below the channel, and xmhpc and xmhpb above it, with xmhnc and xmhpc next to the diodes of ncasc and pcasc. The tracks of the held nets and of the supplies are stretched to them.
+
+In the class-AB control, xmhn and xmhvn continue the NMOS row at its right end, where the row had room. xmhn is drawn with gn on its right stripe, which keeps its riser clear of the drop of the vabn line. The PMOS row is full, so xmhp and xmhvp stand over two of its devices, one row gap above their rings. xmhp stands over xmpab with its left drain stripe over xmpab's gp stripe, so that its gp riser continues xmpab's down to the gp track. xmhvp stands over xmpspo with its source stripe over xmpspo's avdd stripe.
+
+In the output stage, xmhcp stands above xrzp and right of xccp's top edge, over the left end of the avdd track, and xmhcn stands beside xmno, over the right end of the avss track. Each has its drain stripe at the x of its nulling resistor, under the m4 that joins the resistor to the capacitor's top plate, and that m4 is extended to the hold's drain strap, up to xmhcp and down to xmhcn. The source riser of xmhcp crosses the avdd track on its way down to the ring, and that of xmhcn ends on the avss track. Their gate straps are the output stage's tracks of en and enb.
+
 Floorplan
 ---------
 
@@ -29,25 +40,27 @@ Coordinates are in um, in the core's frame, with avss at the bottom edge.
 ===============  ================  ===============  ======================================================================
 Cell             Lower left        Size             Contents
 ===============  ================  ===============  ======================================================================
-ocarail_output   11.8, 0.0         124.4 x 46.4     output devices, out bus, supply tracks, nulling resistors, Miller caps
-ocarail_bias     19.2, 55.4        36.9 x 48.8      reference, cascode and switch bias branches
-ocarail_classab  61.5, 50.4        36.6 x 48.8      floating pair and both diode stacks
+ocarail_output   11.8, 0.0         124.4 x 53.7     output devices, out bus, supply tracks, nulling resistors, Miller caps, holds of ccp and ccn
+ocarail_bias     3.8, 54.4         52.3 x 50.8      reference, cascode and switch bias branches, their holds
+ocarail_classab  61.5, 48.4        37.6 x 59.8      floating pair, both diode stacks, holds of the stack lines and of gp and gn
 ocarail_limit    100.8, 55.4       37.6 x 49.8      replicas, thresholds and mirrors of both current limits
 ocarail_summing  -0.5, 108.2       148.2 x 72.8     bottom mirror and cascodes, PMOS cascodes, top sources
 ocarail_input    -0.8, 185.0       146.1 x 49.8     NMOS pair, tail, switch and sinks, PMOS pair and switch mirror
 ocarail_core     -0.8, 0.0         148.5 x 234.8    area 34,861 um2
 ===============  ================  ===============  ======================================================================
 
-The blocks are stacked in the order of the signal path folded back on itself: the input pairs at the top, the summing stage below them with its top sources facing the input block, the bias block, the class-AB control and the current limiter side by side, and the output stage at the bottom. The summing stage's lower channel, which holds gp, gn, vabp and vabn, faces the class-AB block, and the class-AB block sits over the middle of the output stage.
+The blocks are stacked in the order of the signal path folded back on itself: the input pairs at the top, the summing stage below them with its top sources facing the input block, the bias block, the class-AB control and the current limiter side by side, and the output stage at the bottom. The summing stage's lower channel, which holds gp, gn, vabp and vabn, faces the class-AB block, and the class-AB block sits over the middle of the output stage. The bias block's holds take the free space at its left. xmhp rises to y 108.2, under the summing stage's bottom mirror, and xmhcp raises the output stage's outline to y 53.7 between x 42.5 and 46.4, under the bias block.
 
 Nets between blocks run on vertical m4 lines. A line drops through a via stack onto the track of its net in each block that it serves, and the track is stretched along its channel to meet the line. Lines never bend, so they never cross, and each line has an x of its own. A drop onto an m2 track is placed only where no riser of another net crosses that track, and the script stops with an error when a drop meets one. Where one line cannot reach every block, the net has two lines joined by a track of a block that both reach (pbias joins its bias and class-AB lines on the summing stage's pbias track, and nbias joins its two lines on the input block's nbias track). The current limiter has no line of its own. Its tracks lie at the heights of the class-AB control's, and the six nets that both carry (avss, nbias, gn, gp, pbias and avdd) are joined on m2 straight across the gap between the two cells.
+
+The control lines of the holds come from outside the core. en_out and enb_out each have one line from the hold's gate strap in the output stage up to the class-AB control's track (x 59.0 and 96.4), and the en_out line passes between the bias block and the class-AB control. en and enb, which serve only the bias block, and en_ab and enb_ab, which serve only the class-AB control, have instead a stub of m4 that reaches 0.4 um above the drop and carries the port label.
 
 Short nets
 ----------
 
-gp and gn carry the loop. Each is one m4 line (x 76.43 and 78.8) from the summing stage's lower channel through the class-AB channel to the gate strap of its output device, 105 um and 110 um long, with the drains of xmpc_r and xmnc_r and the floating pair on the two tracks that it drops onto before the gate strap. The limiter's xmpc and xmnc reach the class-AB control's gp and gn tracks through the joins between the two cells. The output stage is placed at x 74.06 so that each line lies over a source stripe of its device, midway between two drain risers, where it drops onto the gate strap. out is the output stage's m3 bus, which every drain riser of both devices joins, and it reaches the bottom plates of the two Miller capacitors through m2 branches.
+gp and gn carry the loop. Each is one m4 line (x 76.43 and 78.8) from the summing stage's lower channel through the class-AB channel to the gate strap of its output device, 105 um and 110 um long, with the drains of xmpc_r and xmnc_r and the floating pair on the two tracks that it drops onto before the gate strap. The limiter's xmpc and xmnc reach the class-AB control's gp and gn tracks through the joins between the two cells. Their holds add no line and no track length. xmhp's riser continues xmpab's gp riser 14.2 um upwards, and xmhn's riser meets the gn track where it already runs on to the limiter. The output stage is placed at x 74.06 so that each line lies over a source stripe of its device, midway between two drain risers, where it drops onto the gate strap. out is the output stage's m3 bus, which every drain riser of both devices joins, and it reaches the bottom plates of the two Miller capacitors through m2 branches.
 
-The Miller loops are mirrored about the output pair. The gate strap of xmpo runs out on m2 to xrzp at the left, and the resistor's other end climbs on m4 and crosses over the top of xccp onto its top plate. gn does the same on the right, from the gate strap of xmno through xrzn to xccn. The bottom plates face the output pair and are reached at the via3 strip along their inner edge. No m3 other than the plates themselves runs under the capacitors, and no top-level line passes over them.
+The Miller loops are mirrored about the output pair. The gate strap of xmpo runs out on m2 to xrzp at the left, and the resistor's other end climbs on m4 and crosses over the top of xccp onto its top plate. gn does the same on the right, from the gate strap of xmno through xrzn to xccn. The bottom plates face the output pair and are reached at the via3 strip along their inner edge. No m3 other than the plates themselves runs under the capacitors, and no top-level line passes over them. The holds of ccp and ccn sit on the m4 between each resistor and its capacitor, outside the capacitors (see Power-down holds).
 
 The folding nodes top_l and top_r are the drains of the NMOS pair and of the sinks, which meet the top sources and the PMOS cascodes on the summing stage's upper channel. bot_l and bot_r are the drains of the PMOS pair, which meet the bottom mirror and the NMOS cascodes on the summing stage's lower channel. Each of the four has one m4 line at the left edge of the core (x 5.5, 9.7, 11.9 and 15.0). fa and fb stay inside the summing stage, on the tracks of its lower channel.
 
@@ -69,7 +82,7 @@ avss  89.5    output, class-AB, summing, input
 avss  43.0    bias, summing, input
 ====  ======  ================================
 
-A line drops through 2 by 2 via3 cuts onto a supply track of the output stage and through 2 by 2 via2 and via3 cuts onto the 0.4 um m2 track of any other block. The current limiter has no drop of its own and draws its supply through the class-AB control's drops and the m2 joins between the two cells. In a block, avdd is the track nearest the PMOS row and avss the track nearest the NMOS row, and the source straps and guard rings reach them through risers with one cut a level.
+A line drops through 2 by 2 via3 cuts onto a supply track of the output stage and through 2 by 2 via2 and via3 cuts onto the 0.4 um m2 track of any other block. The current limiter has no drop of its own and draws its supply through the class-AB control's drops and the m2 joins between the two cells. In a block, avdd is the track nearest the PMOS row and avss the track nearest the NMOS row, apart from the holds' gate tracks outside them in the bias block and the class-AB control, and the source straps and guard rings reach them through risers with one cut a level.
 
 Ratings
 ~~~~~~~
@@ -132,7 +145,7 @@ The check
 
 A path lies in one or more windows, each given in the core's um as x1 y1 x2 y2 and separated by semicolons. On a via layer, the cuts whose centre lies in a window are counted, and a cut drawn twice at one place counts once. On a metal layer, a window is laid across the path with its long side across the current, and the narrowest total width of metal along that side is taken, so a window over several parallel risers adds their widths. The figures of a row's windows are added. The rating is the drawn figure times the layer's rating.
 
-On the layout of commit f8db258, all 85 paths pass. The out bus comes closest to its rating, at 76 %, followed by the output stage's supply tracks and own lines at 75 %.
+On the layout of commit f8db258, all 85 paths pass. The out bus comes closest to its rating, at 76 %, followed by the output stage's supply tracks and own lines at 75 %. The layout with the power-down holds leaves every window and drawn figure of the table as it was, and all 85 paths pass on it with the same figures.
 
 .. csv-table:: Current ratings
    :header: Path, Layer, Window (um), Drawn, Current (mA), Source, Rating (mA)
@@ -246,9 +259,9 @@ Ports
 
 The core's ports are labelled once each in the top cell. Block cells label their own ports as well, and those labels are not seen when the core is flattened.
 
-=========  =====  ==============================================
+=========  =====  ================================================================
 Port       Layer  Place
-=========  =====  ==============================================
+=========  =====  ================================================================
 avdd       m4     bottom end of its own line at x 56.06
 avss       m4     bottom end of its own line at x 74.06
 inp, inn   m2     left end of the input block's tracks
@@ -256,7 +269,14 @@ out        m3     middle of the out bus, x 74.06
 ibias      m4     top of the nbias line at x 29.0
 trim_up    m4     top of the top_r line
 trim_dn    m4     top of the top_l line
-=========  =====  ==============================================
+ncasc      m4     top of the ncasc line at x 33.9, y 122.5
+en         m4     top of its stub in the bias block, x 9.14, y 78.1
+enb        m4     top of its stub in the bias block, x 4.01, y 68.1
+en_ab      m4     top of its stub in the class-AB control, x 98.94, y 79.1
+enb_ab     m4     top of its stub in the class-AB control, x 91.0, y 67.1
+en_out     m4     top of its line at x 59.0, y 79.7
+enb_out    m4     top of its line at x 96.4, y 67.7
+=========  =====  ================================================================
 
 Checks
 ------

@@ -136,12 +136,13 @@ proc half_width {l nf} {
     return [expr {($nf * ($l + 0.29) + 1.34) / 2.0}]
 }
 
-# next centre along a row, cursor being the x where the next ring may start
-proc slot {cursor_var l nf {gap 3.0}} {
+# next centre along a row, cursor being the x where the next ring may start,
+# or where it may end when sign is -1 and the row grows to the left
+proc slot {cursor_var l nf {gap 3.0} {sign 1}} {
     upvar 1 $cursor_var cursor
     set half [half_width $l $nf]
-    set x [grid [expr {$cursor + $half}]]
-    set cursor [expr {$x + $half + $gap}]
+    set x [grid [expr {$cursor + $sign * $half}]]
+    set cursor [expr {$x + $sign * ($half + $gap)}]
     return $x
 }
 
@@ -152,6 +153,11 @@ proc above {top w} {
 
 proc below {bottom w} {
     return [grid [expr {$bottom - $w / 2.0 - 0.965}]]
+}
+
+# centre height of a pmos stacked over another one, a row gap above its ring
+proc over {device w} {
+    return [above [expr {[frame $device y] + [frame $device ring_y] + 3.0}] $w]
 }
 
 # columns: nf+1 nets of the diffusion stripes, left to right
@@ -393,15 +399,16 @@ proc channel {nets} {
     set ::bottom -0.5
 }
 
-# devices left to right from x 0, pmos above the channel with their gates down,
-# nmos below it with their gates up: {fet name type w l nf drain gate source body}
-# or {matched name type w l pattern roles source body}
-proc row {side devices} {
-    set cursor 0
+# devices left to right from x 0, or right to left from a gap short of x 0,
+# pmos above the channel with their gates down, nmos below it with their gates up:
+# {fet name type w l nf drain gate source body} or {matched name type w l pattern roles source body}
+proc row {side devices {direction right}} {
+    set sign [expr {$direction eq "left" ? -1 : 1}]
+    set cursor [expr {$direction eq "left" ? -3.0 : 0}]
     foreach spec $devices {
         lassign $spec kind name type w l shape
         set nf [expr {$kind eq "matched" ? 2 * [string length $shape] + 2 : $shape}]
-        set x [slot cursor $l $nf]
+        set x [slot cursor $l $nf 3.0 $sign]
         if {$side eq "above"} {
             $kind $name $type $x [above $::top $w] $w $l $shape {*}[lrange $spec 6 end] bottom
         } else {
@@ -474,6 +481,11 @@ proc draw_output {} {
     capacitor xccp -$cc_x $cc_y $cc_w $cc_w ccp out
     capacitor xccn $cc_x $cc_y $cc_w $cc_w ccn out 1
 
+    # power-down holds of the capacitors' inner nodes, each with its drain under the
+    # m4 of its node: xmhcp above xrzp and clear of xccp, xmhcn beside xmno
+    fet xmhcp p [expr {-$rz_x - 0.79}] [above [expr {[frame xccp top_y] + 0.8}] 10] 10 0.5 2 ccp en avdd avdd top
+    mos xmhcn n [expr {$rz_x - 0.395}] 0 8 0.5 {avss ccn} enb avss top
+
     # supply tracks and out bus on m3, wide enough for the short-circuit current
     set span [expr {$rz_x + 1.5}]
     set bus_x [expr {[column xmpo -1] + 0.6}]
@@ -485,9 +497,15 @@ proc draw_output {} {
     stripe_risers xmpo out $bus_y 2
     stripe_risers xmpo avdd $avdd_y 2
 
+    # the source of xmhcp runs through the avdd track down to its ring
+    riser xmhcp avdd strap [column xmhcp 1] [pin_y xmhcp avdd ring_bottom] m1
+    riser xmhcn avss strap [column xmhcn 0] $avss_y m3
+    tap xmhcn avss ring_bottom [column xmhcn 0]
+
     # miller loops: gate strap out to the nulling resistor, its other end over the
-    # cap onto the top plate, the bottom plate on an m2 branch of the out bus
-    foreach side {-1 1} resistor {xrzp xrzn} device {xmpo xmno} cap {xccp xccn} gate {gp gn} plate {ccp ccn} {
+    # cap onto the top plate, the bottom plate on an m2 branch of the out bus;
+    # the other end's m4 also reaches the drain strap of the node's hold
+    foreach side {-1 1} resistor {xrzp xrzn} device {xmpo xmno} cap {xccp xccn} gate {gp gn} plate {ccp ccn} hold {xmhcp xmhcn} {
         set x [expr {$side * $rz_x}]
         lassign [pin $device $gate gate] layer gate_y gate_x1 gate_x2
         wire m2 $x $gate_y [expr {$side < 0 ? $gate_x1 + 0.2 : $gate_x2 - 0.2}] $gate_y
@@ -495,8 +513,10 @@ proc draw_output {} {
         riser $resistor avss ring_bottom [expr {$side * ($rz_x + 0.9)}] $avss_y m3
         set r0_y [pin_y $resistor $plate r0]
         set over_y [expr {[frame $cap top_y] + 1.0}]
+        set hold_y [pin_y $hold $plate strap]
         vias $x $r0_y m1 m4
-        wire m4 $x $r0_y $x $over_y
+        vias $x $hold_y m2 m4
+        wire m4 $x [expr {min($r0_y, $hold_y)}] $x [expr {max($over_y, $hold_y)}]
         wire m4 $x $over_y [frame $cap plate_x] $over_y
         wire m4 [frame $cap plate_x] $over_y [frame $cap plate_x] [pin_y $cap $plate top]
         vias [expr {$side * ($bus_x - 0.3)}] $bus_y m2 m3
@@ -508,7 +528,7 @@ proc draw_output {} {
     foreach net {avss avdd} y [list $avss_y $avdd_y] {
         set ::track_of(ocarail_output,$net) [list $y -$span $span m3 3.2]
     }
-    foreach device {xmno xmpo} gate {gn gp} {
+    foreach device {xmno xmpo xmhcp xmhcn} gate {gn gp en enb} {
         lassign [pin $device $gate gate] layer y x1 x2
         set ::track_of(ocarail_output,$gate) [list $y $x1 $x2 m2 0.4]
     }
@@ -519,6 +539,8 @@ proc draw_output {} {
     label_port out m3 0 $bus_y
     label_port gp m2 0 [pin_y xmpo gp gate]
     label_port avdd m3 0 $avdd_y power
+    label_port en m2 [frame xmhcp x] [pin_y xmhcp en gate]
+    label_port enb m2 [frame xmhcn x] [pin_y xmhcn enb gate]
 }
 
 # class-ab control
@@ -526,19 +548,32 @@ proc draw_output {} {
 
 proc draw_classab {} {
     new_cell ocarail_classab
-    channel {avss nbias sn vabn gn gp vabp sp pbias avdd}
+
+    # gate tracks of the holds outside the supply tracks, which leaves the other
+    # tracks level with the limiter's
+    channel {enb_ab enb_out avss nbias sn vabn gn gp vabp sp pbias avdd en_ab en_out}
     row above {
         {fet xmpsn p 18 4 2 vabn pbias avdd avdd}
         {fet xmpab p 10 1 6 gn vabp gp gp}
         {fet xmpsab p 10.5 1 2 vabp vabp sp sp}
         {fet xmpspo p 6.25 0.5 3 sp sp avdd avdd}
     }
+
+    # xmhn has gn on its right stripe, which keeps its riser clear of the vabn line's drop
     row below {
         {fet xmnsno n 6.25 0.5 1 sn sn avss avss}
         {fet xmnsab n 7 1 1 vabn vabn sn avss}
         {fet xmnab n 10 1 2 gp vabn gn avss}
         {fet xmnsp n 15 2 1 vabp nbias avss avss}
+        {fet xmhn n 8 0.5 1 avss enb_out gn avss}
+        {fet xmhvn n 1 2 1 vabn enb_ab avss avss}
     }
+
+    # the pmos row is full, so its holds stand over two of its devices and share a
+    # column with each: xmhp the gp column of xmpab, xmhvp the avdd column of xmpspo
+    fet xmhp p [expr {[column xmpab 3] + 0.79}] [over xmpab 10] 10 0.5 2 gp en_out avdd avdd
+    mos xmhvp p [expr {[column xmpspo 1] + 1.145}] [over xmpspo 2] 2 2 {avdd vabp} en_ab avdd
+
     foreach {device net} {xmpsab vabp xmpspo sp xmnsno sn xmnsab vabn} {diode $device $net}
     wiring {
         xmpsn {vabn strap 0} {pbias gate f-1} {avdd strap 1 tap}
@@ -549,9 +584,13 @@ proc draw_classab {} {
         xmpsab {vabp strap 0} {sp strap 1} {sp ring right}
         xmpspo {sp strap 0} {avdd strap 1 tap}
         xmnsp {vabp strap 0} {nbias gate f0} {avss strap 1 tap}
+        xmhn {avss strap 0 tap} {gn strap 1} {enb_out gate right}
+        xmhvn {vabn strap 0} {enb_ab gate f0} {avss strap 1 tap}
+        xmhp {gp strap 0} {en_out gate left} {avdd strap 1 tap}
+        xmhvp {avdd strap 0 tap} {vabp strap 1} {en_ab gate right}
     }
-    tracks {avss nbias sn vabn gn gp vabp sp pbias avdd}
-    ports {pbias nbias vabp vabn gp gn avdd avss}
+    tracks {enb_ab enb_out avss nbias sn vabn gn gp vabp sp pbias avdd en_ab en_out}
+    ports {pbias nbias vabp vabn gp gn en_ab enb_ab en_out enb_out avdd avss}
 }
 
 # current limiter
@@ -601,7 +640,9 @@ proc draw_limit {} {
 
 proc draw_bias {} {
     new_cell ocarail_bias
-    channel {avss nrefd nbias ncasc vswitch pcasc pbias pd2 avdd}
+
+    # gate tracks of the holds outside the supply tracks
+    channel {enb avss nrefd nbias ncasc vswitch pcasc pbias pd2 avdd en}
     row above {
         {fet xmppcd p 2.4 2 1 pcasc pcasc avdd avdd}
         {fet xmppc p 24 1 1 pbias pcasc pd2 avdd}
@@ -617,6 +658,17 @@ proc draw_bias {} {
         {fet xmnp n 10 2 1 pbias nbias avss avss}
         {fet xmnpcs n 10 2 1 pcasc nbias avss avss}
     }
+
+    # power-down holds, left of the rows so that the running devices keep their places
+    row above {
+        {fet xmhpc p 1 0.5 1 pcasc en avdd avdd}
+        {fet xmhpb p 1 0.5 1 pbias en avdd avdd}
+    } left
+    row below {
+        {fet xmhnc n 1 0.5 1 ncasc enb avss avss}
+        {fet xmhvs n 1 0.5 1 vswitch enb avss avss}
+        {fet xmhnb n 1 0.5 1 nbias enb avss avss}
+    } left
     wiring {
         xmppcd {pcasc strap 0} {pcasc gate left} {avdd strap 1 tap}
         xmnnc {ncasc strap 0} {ncasc gate left} {avss strap 1 tap}
@@ -629,9 +681,14 @@ proc draw_bias {} {
         xmnref {nrefd strap 0} {nbias gate f0} {avss strap 1 tap}
         xmnp {pbias strap 0} {nbias gate f0} {avss strap 1 tap}
         xmnpcs {pcasc strap 0} {nbias gate f0} {avss strap 1 tap}
+        xmhpc {pcasc strap 0} {en gate left} {avdd strap 1 tap}
+        xmhpb {pbias strap 0} {en gate left} {avdd strap 1 tap}
+        xmhnc {ncasc strap 0} {enb gate left} {avss strap 1 tap}
+        xmhvs {vswitch strap 0} {enb gate left} {avss strap 1 tap}
+        xmhnb {nbias strap 0} {enb gate left} {avss strap 1 tap}
     }
-    tracks {avss nrefd nbias ncasc vswitch pcasc pbias pd2 avdd}
-    ports {nbias ncasc pbias pcasc vswitch avdd avss} end
+    tracks {enb avss nrefd nbias ncasc vswitch pcasc pbias pd2 avdd en}
+    ports {nbias ncasc pbias pcasc vswitch en enb avdd avss} end
 }
 
 # input pairs, current switch and top-node sinks
@@ -752,10 +809,12 @@ proc drop {block net x {cuts 1}} {
     return $y
 }
 
+# a line that serves one block is a stub above its drop, long enough for m4's minimum area
 proc line {net x width cuts blocks} {
     set ys [lsort -real [lmap block $blocks {drop ocarail_$block $net $x $cuts}]]
-    wire m4 $x [lindex $ys 0] $x [lindex $ys end] $width
-    set ::line_y($net) [list $x [lindex $ys 0] [lindex $ys end]]
+    set top [expr {max([lindex $ys end], [lindex $ys 0] + 0.4)}]
+    wire m4 $x [lindex $ys 0] $x $top $width
+    set ::line_y($net) [list $x [lindex $ys 0] $top]
 }
 
 proc draw_core {} {
@@ -763,11 +822,16 @@ proc draw_core {} {
 
     # the output stage at x 74.06 puts the gp and gn lines over source stripes of
     # xmpo and xmno, between two drain risers, where they drop onto the gate straps
-    foreach {block x y} {output 74.06 10.165 bias 20 68.2 classab 62 68.2 limit 101.6 68.2 summing 0 121.0 input 0 197.8} {
+    foreach {block x y} {output 74.06 10.165 bias 20 67.2 classab 62 66.2 limit 101.6 68.2 summing 0 121.0 input 0 197.8} {
         place_block ocarail_$block $x $y
     }
 
-    # loop nets, bias lines, folding nodes and the other blocks' supplies
+    # the output stage's en and enb are the core's en_out and enb_out
+    foreach {net port} {en_out en enb_out enb} {
+        set ::track_of(ocarail_output,$net) $::track_of(ocarail_output,$port)
+    }
+
+    # loop nets, bias lines, folding nodes, the other blocks' supplies and control lines
     foreach {net x width cuts blocks} {
         gp 76.43 0.4 1 {output classab summing}
         gn 78.8 0.4 1 {output classab summing}
@@ -788,6 +852,12 @@ proc draw_core {} {
         avdd 63.73 1.0 2 {output classab summing input}
         avss 89.5 1.0 2 {output classab summing input}
         avss 43.0 1.0 2 {bias summing input}
+        en 9.14 0.4 1 {bias}
+        enb 4.01 0.4 1 {bias}
+        en_ab 98.94 0.4 1 {classab}
+        enb_ab 91.0 0.4 1 {classab}
+        en_out 59.0 0.4 1 {output classab}
+        enb_out 96.4 0.4 1 {output classab}
     } {
         line $net $x $width $cuts $blocks
     }
@@ -816,7 +886,8 @@ proc draw_core {} {
     }
     lassign $::offset(ocarail_output) dx dy
     label_port out m3 $dx [expr {[lindex $::track_of(ocarail_output,out) 0] + $dy}]
-    foreach {net port} {nbias ibias top_r trim_up top_l trim_dn} {
+    foreach {net port} {nbias ibias top_r trim_up top_l trim_dn ncasc ncasc en en enb enb
+            en_ab en_ab enb_ab enb_ab en_out en_out enb_out enb_out} {
         lassign $::line_y($net) x y1 y2
         label_port $port m4 $x $y2
     }

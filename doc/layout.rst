@@ -118,12 +118,15 @@ The other currents of the table follow from it and from the blocks' own currents
 
 * A stripe of an output device carries two fingers' share of the short-circuit current (2/30 in xmno, 2/60 in xmpo). One interior stripe of each net is checked against that share through a single strap crossing, and its longest stretch of m1 against the part of the share that the stretch serves. Every stripe of the net is also checked together against the whole short-circuit current, and so is the out bus on either side of the port.
 * The output stage's supply tracks, its own lines and their via3 carry the short-circuit current and the other five blocks' currents, which reach the ports only through them.
-* The four lines, their drops, and the summing and input tracks that join two lines form a mesh on each supply, so each of them carries the sum over the five blocks (0.780 mA on avdd, 0.751 mA on avss).
+* The four lines, their drops, and the summing and input tracks that join two lines form a mesh on each supply, so each of them carries the sum over the five blocks (0.930 mA on avdd, 0.904 mA on avss, with the limiter's current in a short).
 * The bias block's tracks and drops carry the bias block's current. The class-AB control's carry the class-AB control's and the limiter's together, and the limiter's tracks and its joins to the class-AB control carry the limiter's.
+* The limiter's current is the one that it draws while it limits a short, which is larger than any in normal operation (below).
 
 Because both avdd lines drop onto the output stage's avdd track, the mesh also lies in parallel with that track between x 48.6 and 63.73 and takes a small share of the output current, which is not counted.
 
-The block currents come from `make supply-currents` (ocarail/supply.py), which runs the schematic with a zero-volt source in each block's avdd and avss, in unity gain with the bench load and trim code 32, while inp ramps from 0 V to VDD in 60 us. Each figure is the highest over the ramp and over the five corners, rounded up to 1 uA. The run was made on the circuits of commit f8db258. It holds no short, so the limiter's current while it acts is not in its figures. The output stage's own figures lie below the short-circuit current and are not used.
+The block currents come from `make supply-currents` (ocarail/supply.py), which runs the schematic with a zero-volt source in each block's avdd and avss, in unity gain with the bench load and trim code 32, while inp ramps from 0 V to VDD in 60 us. Each figure is the highest over the ramp and over the five corners, rounded up to 1 uA. The run was made on the circuits of commit f8db258. It holds no short, so the limiter's current while it acts is not in its figures, and the table does not use its limiter row. The output stage's own figures lie below the short-circuit current and are not used.
+
+The limiter's current in a short comes from the short bench, which reads the limiter's own supply currents from a copy of the limiter on the real limiter's lines, supplied apart, over the last microsecond of each of its three shorts (limit_avdd_ma and limit_avss_ma). Its highest figures over the five corners, in a run of `signoff sim signoff/ocarail.toml short --corner CORNER` on the extracted core of the drawn power-down holds, are 0.234 mA from avdd and 0.222 mA into avss, both at fast_cold, rounded up to 0.235 mA and 0.223 mA in the table. The supply run's limiter figures, 0.085 mA and 0.070 mA, are from normal operation.
 
 ===============  =========  =========  =======  =========  =========  =======
 Block            avdd (mA)  Corner     inp (V)  avss (mA)  Corner     inp (V)
@@ -145,7 +148,7 @@ The check
 
 A path lies in one or more windows, each given in the core's um as x1 y1 x2 y2 and separated by semicolons. On a via layer, the cuts whose centre lies in a window are counted, and a cut drawn twice at one place counts once. On a metal layer, a window is laid across the path with its long side across the current, and the narrowest total width of metal along that side is taken, so a window over several parallel risers adds their widths. The figures of a row's windows are added. The rating is the drawn figure times the layer's rating.
 
-On the layout of commit f8db258, all 85 paths pass. The out bus comes closest to its rating, at 76 %, followed by the output stage's supply tracks and own lines at 75 %. The layout with the power-down holds leaves every window and drawn figure of the table as it was, and all 85 paths pass on it with the same figures.
+The layout with the power-down holds leaves every window and drawn figure of the table as it was. With the limiter's current in a short included, all 85 paths pass on it. The 0.4 um m2 tracks of the summing stage and the input block, which join the supply mesh, come closest to their rating, at 83 % (0.930 mA against 1.12 mA), followed by the out bus and the output stage's supply tracks and own lines at 76 %.
 
 .. csv-table:: Current ratings
    :header: Path, Layer, Window (um), Drawn, Current (mA), Source, Rating (mA)
@@ -184,57 +187,57 @@ On the layout of commit f8db258, all 85 paths pass. The out bus comes closest to
    xmpo_source_via1, via, 50.8 31.2 97.4 32.4, 90 cuts, 15.582, short slow_cold, 26.10
    xmpo_source_via2, via2, 50.8 31.2 97.4 32.4, 60 cuts, 15.582, short slow_cold, 28.80
    xmpo_source_risers, met3, 50.8 42.6 97.4 42.65, 12.00 um, 15.582, short slow_cold, 81.60
-   output_avss_track_left, met3, 71.7 -0.5 71.75 3.7, 3.20 um, 16.333, short slow_cold and supply run, 21.76
-   output_avss_track_right, met3, 76.3 -0.5 76.35 3.7, 3.20 um, 16.333, short slow_cold and supply run, 21.76
-   output_avss_drop, via3, 72.31 0 75.81 3.3, 49 cuts, 16.333, short slow_cold and supply run, 23.52
-   output_avss_line, met4, 71.91 0.3 76.21 0.35, 3.20 um, 16.333, short slow_cold and supply run, 21.76
-   output_avdd_track_left, met3, 53.45 42.685 53.5 46.885, 3.20 um, 16.362, short slow_cold and supply run, 21.76
-   output_avdd_track_right, met3, 58.1 42.685 58.15 46.885, 3.20 um, 16.362, short slow_cold and supply run, 21.76
-   output_avdd_drop, via3, 54.31 43.085 57.81 46.485, 49 cuts, 16.362, short slow_cold and supply run, 23.52
-   output_avdd_line, met4, 53.91 20 58.21 20.05, 3.20 um, 16.362, short slow_cold and supply run, 21.76
-   avdd_line_48.6, met4, 47.5 60 49.7 60.05, 1.00 um, 0.780, "supply run, five blocks", 6.80
-   avdd_line_63.73, met4, 62.63 60 64.83 60.05, 1.00 um, 0.780, "supply run, five blocks", 6.80
-   avss_line_89.5, met4, 88.4 50 90.6 50.05, 1.00 um, 0.751, "supply run, five blocks", 6.80
-   avss_line_43.0, met4, 41.9 160 44.1 160.05, 1.00 um, 0.751, "supply run, five blocks", 6.80
-   output_avdd_drop_48.6_via3, via3, 48 44.185 49.2 45.385, 4 cuts, 0.780, "supply run, five blocks", 1.92
+   output_avss_track_left, met3, 71.7 -0.5 71.75 3.7, 3.20 um, 16.486, "short slow_cold, supply run and limiter in a short", 21.76
+   output_avss_track_right, met3, 76.3 -0.5 76.35 3.7, 3.20 um, 16.486, "short slow_cold, supply run and limiter in a short", 21.76
+   output_avss_drop, via3, 72.31 0 75.81 3.3, 49 cuts, 16.486, "short slow_cold, supply run and limiter in a short", 23.52
+   output_avss_line, met4, 71.91 0.3 76.21 0.35, 3.20 um, 16.486, "short slow_cold, supply run and limiter in a short", 21.76
+   output_avdd_track_left, met3, 53.45 42.685 53.5 46.885, 3.20 um, 16.512, "short slow_cold, supply run and limiter in a short", 21.76
+   output_avdd_track_right, met3, 58.1 42.685 58.15 46.885, 3.20 um, 16.512, "short slow_cold, supply run and limiter in a short", 21.76
+   output_avdd_drop, via3, 54.31 43.085 57.81 46.485, 49 cuts, 16.512, "short slow_cold, supply run and limiter in a short", 23.52
+   output_avdd_line, met4, 53.91 20 58.21 20.05, 3.20 um, 16.512, "short slow_cold, supply run and limiter in a short", 21.76
+   avdd_line_48.6, met4, 47.5 60 49.7 60.05, 1.00 um, 0.930, "supply run, four blocks, and limiter in a short", 6.80
+   avdd_line_63.73, met4, 62.63 60 64.83 60.05, 1.00 um, 0.930, "supply run, four blocks, and limiter in a short", 6.80
+   avss_line_89.5, met4, 88.4 50 90.6 50.05, 1.00 um, 0.904, "supply run, four blocks, and limiter in a short", 6.80
+   avss_line_43.0, met4, 41.9 160 44.1 160.05, 1.00 um, 0.904, "supply run, four blocks, and limiter in a short", 6.80
+   output_avdd_drop_48.6_via3, via3, 48 44.185 49.2 45.385, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
    bias_avdd_drop_48.6_via2, via2, 48 76.1 49.2 77.3, 4 cuts, 0.044, "supply run, bias", 1.92
    bias_avdd_drop_48.6_via3, via3, 48 76.1 49.2 77.3, 4 cuts, 0.044, "supply run, bias", 1.92
-   summing_avdd_drop_48.6_via2, via2, 48 152.92 49.2 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   summing_avdd_drop_48.6_via3, via3, 48 152.92 49.2 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   input_avdd_drop_48.6_via2, via2, 48 210.7 49.2 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   input_avdd_drop_48.6_via3, via3, 48 210.7 49.2 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   output_avdd_drop_63.73_via3, via3, 63.13 44.185 64.33 45.385, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   classab_avdd_drop_63.73_via2, via2, 63.13 77.1 64.33 78.3, 4 cuts, 0.118, "supply run, class-AB and limiter", 1.92
-   classab_avdd_drop_63.73_via3, via3, 63.13 77.1 64.33 78.3, 4 cuts, 0.118, "supply run, class-AB and limiter", 1.92
-   summing_avdd_drop_63.73_via2, via2, 63.13 152.92 64.33 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   summing_avdd_drop_63.73_via3, via3, 63.13 152.92 64.33 154.12, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   input_avdd_drop_63.73_via2, via2, 63.13 210.7 64.33 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   input_avdd_drop_63.73_via3, via3, 63.13 210.7 64.33 211.9, 4 cuts, 0.780, "supply run, five blocks", 1.92
-   output_avss_drop_89.5_via3, via3, 88.9 1 90.1 2.2, 4 cuts, 0.751, "supply run, five blocks", 1.92
-   classab_avss_drop_89.5_via2, via2, 88.9 68.1 90.1 69.3, 4 cuts, 0.103, "supply run, class-AB and limiter", 1.92
-   classab_avss_drop_89.5_via3, via3, 88.9 68.1 90.1 69.3, 4 cuts, 0.103, "supply run, class-AB and limiter", 1.92
-   summing_avss_drop_89.5_via2, via2, 88.9 120.9 90.1 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
-   summing_avss_drop_89.5_via3, via3, 88.9 120.9 90.1 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
-   input_avss_drop_89.5_via2, via2, 88.9 197.7 90.1 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
-   input_avss_drop_89.5_via3, via3, 88.9 197.7 90.1 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   summing_avdd_drop_48.6_via2, via2, 48 152.92 49.2 154.12, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   summing_avdd_drop_48.6_via3, via3, 48 152.92 49.2 154.12, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   input_avdd_drop_48.6_via2, via2, 48 210.7 49.2 211.9, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   input_avdd_drop_48.6_via3, via3, 48 210.7 49.2 211.9, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   output_avdd_drop_63.73_via3, via3, 63.13 44.185 64.33 45.385, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   classab_avdd_drop_63.73_via2, via2, 63.13 77.1 64.33 78.3, 4 cuts, 0.268, "supply run, class-AB, and limiter in a short", 1.92
+   classab_avdd_drop_63.73_via3, via3, 63.13 77.1 64.33 78.3, 4 cuts, 0.268, "supply run, class-AB, and limiter in a short", 1.92
+   summing_avdd_drop_63.73_via2, via2, 63.13 152.92 64.33 154.12, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   summing_avdd_drop_63.73_via3, via3, 63.13 152.92 64.33 154.12, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   input_avdd_drop_63.73_via2, via2, 63.13 210.7 64.33 211.9, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   input_avdd_drop_63.73_via3, via3, 63.13 210.7 64.33 211.9, 4 cuts, 0.930, "supply run, four blocks, and limiter in a short", 1.92
+   output_avss_drop_89.5_via3, via3, 88.9 1 90.1 2.2, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
+   classab_avss_drop_89.5_via2, via2, 88.9 68.1 90.1 69.3, 4 cuts, 0.256, "supply run, class-AB, and limiter in a short", 1.92
+   classab_avss_drop_89.5_via3, via3, 88.9 68.1 90.1 69.3, 4 cuts, 0.256, "supply run, class-AB, and limiter in a short", 1.92
+   summing_avss_drop_89.5_via2, via2, 88.9 120.9 90.1 122.1, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
+   summing_avss_drop_89.5_via3, via3, 88.9 120.9 90.1 122.1, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
+   input_avss_drop_89.5_via2, via2, 88.9 197.7 90.1 198.9, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
+   input_avss_drop_89.5_via3, via3, 88.9 197.7 90.1 198.9, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
    bias_avss_drop_43.0_via2, via2, 42.4 68.1 43.6 69.3, 4 cuts, 0.055, "supply run, bias", 1.92
    bias_avss_drop_43.0_via3, via3, 42.4 68.1 43.6 69.3, 4 cuts, 0.055, "supply run, bias", 1.92
-   summing_avss_drop_43.0_via2, via2, 42.4 120.9 43.6 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
-   summing_avss_drop_43.0_via3, via3, 42.4 120.9 43.6 122.1, 4 cuts, 0.751, "supply run, five blocks", 1.92
-   input_avss_drop_43.0_via2, via2, 42.4 197.7 43.6 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
-   input_avss_drop_43.0_via3, via3, 42.4 197.7 43.6 198.9, 4 cuts, 0.751, "supply run, five blocks", 1.92
+   summing_avss_drop_43.0_via2, via2, 42.4 120.9 43.6 122.1, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
+   summing_avss_drop_43.0_via3, via3, 42.4 120.9 43.6 122.1, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
+   input_avss_drop_43.0_via2, via2, 42.4 197.7 43.6 198.9, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
+   input_avss_drop_43.0_via3, via3, 42.4 197.7 43.6 198.9, 4 cuts, 0.904, "supply run, four blocks, and limiter in a short", 1.92
    bias_avdd_track, met2, 47.2 76 47.25 77.4, 0.40 um, 0.044, "supply run, bias", 1.12
    bias_avss_track, met2, 42.3 68 42.35 69.4, 0.40 um, 0.055, "supply run, bias", 1.12
-   classab_avdd_track, met2, 65 77 65.05 78.4, 0.40 um, 0.118, "supply run, class-AB and limiter", 1.12
-   classab_avss_track, met2, 86 68 86.05 69.4, 0.40 um, 0.103, "supply run, class-AB and limiter", 1.12
-   limit_avdd_join, met2, 99 77 99.05 78.4, 0.40 um, 0.085, "supply run, limiter", 1.12
-   limit_avss_join, met2, 100 68 100.05 69.4, 0.40 um, 0.070, "supply run, limiter", 1.12
-   limit_avdd_track, met2, 105.5 77 105.55 78.4, 0.40 um, 0.085, "supply run, limiter", 1.12
-   limit_avss_track, met2, 106.5 68 106.55 69.4, 0.40 um, 0.070, "supply run, limiter", 1.12
-   summing_avdd_track, met2, 56 152.82 56.05 154.22, 0.40 um, 0.780, "supply run, five blocks", 1.12
-   summing_avss_track, met2, 65 120.8 65.05 122.2, 0.40 um, 0.751, "supply run, five blocks", 1.12
-   input_avdd_track, met2, 56 210.6 56.05 212, 0.40 um, 0.780, "supply run, five blocks", 1.12
-   input_avss_track, met2, 66 197.6 66.05 199, 0.40 um, 0.751, "supply run, five blocks", 1.12
+   classab_avdd_track, met2, 65 77 65.05 78.4, 0.40 um, 0.268, "supply run, class-AB, and limiter in a short", 1.12
+   classab_avss_track, met2, 86 68 86.05 69.4, 0.40 um, 0.256, "supply run, class-AB, and limiter in a short", 1.12
+   limit_avdd_join, met2, 99 77 99.05 78.4, 0.40 um, 0.235, "limiter in a short, fast_cold", 1.12
+   limit_avss_join, met2, 100 68 100.05 69.4, 0.40 um, 0.223, "limiter in a short, fast_cold", 1.12
+   limit_avdd_track, met2, 105.5 77 105.55 78.4, 0.40 um, 0.235, "limiter in a short, fast_cold", 1.12
+   limit_avss_track, met2, 106.5 68 106.55 69.4, 0.40 um, 0.223, "limiter in a short, fast_cold", 1.12
+   summing_avdd_track, met2, 56 152.82 56.05 154.22, 0.40 um, 0.930, "supply run, four blocks, and limiter in a short", 1.12
+   summing_avss_track, met2, 65 120.8 65.05 122.2, 0.40 um, 0.904, "supply run, four blocks, and limiter in a short", 1.12
+   input_avdd_track, met2, 56 210.6 56.05 212, 0.40 um, 0.930, "supply run, four blocks, and limiter in a short", 1.12
+   input_avss_track, met2, 66 197.6 66.05 199, 0.40 um, 0.904, "supply run, four blocks, and limiter in a short", 1.12
 
 Matching
 --------

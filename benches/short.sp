@@ -1,6 +1,5 @@
 output shorted to each rail through 1 Ohm and released, and a wake-up into a short, unity gain from the pin
 .include ../circuits/ocarail.spice
-.include ../circuits/ocarail_limit.spice
 .include fixture.spice
 
 vdd avdd 0 {vdd}
@@ -33,21 +32,11 @@ vsense_high avdd high_sense 0
 
 xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
 
-* The limiter's supply currents are read from a copy on the real limiter's lines, supplied
-* apart, whose clamps feed the copies of gp and gn.
-ecopy_nbias copy_nbias 0 ibias 0 1
-ecopy_pbias copy_pbias 0 xdut.xcore.pbias 0 1
-ecopy_gp copy_gp 0 xdut.xcore.gp 0 1
-ecopy_gn copy_gn 0 xdut.xcore.gn 0 1
-vlimit_avdd limit_avdd 0 {vdd}
-vlimit_avss limit_avss 0 0
-xcopy_limit limit_avdd limit_avss copy_nbias copy_pbias copy_gp copy_gn ocarail_limit
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsense_low) i(vsense_high) i(vlimit_avdd) i(vlimit_avss)
+save v(out) i(vsense_low) i(vsense_high)
 tran 2n 34u
 wrdata curve_short.txt v(out) i(vsense_low) i(vsense_high)
 
@@ -66,19 +55,6 @@ let current_wake_ma = abs(wake_current) * 1000
 let peak_ma = abs(wake_peak) * 1000
 echo "current_ma = $&current_wake_ma"
 echo "peak_ma = $&peak_ma"
-
-* the limiter's own supply currents over the last microsecond of each short
-let limit_avdd = -i(vlimit_avdd)
-let limit_avss = i(vlimit_avss)
-foreach window 6u 18u 33u
-  let window_end = $window + 1u
-  meas tran limit_avdd_a avg limit_avdd from=$window to=$&window_end
-  meas tran limit_avss_a avg limit_avss from=$window to=$&window_end
-  let limit_avdd_ma = limit_avdd_a * 1000
-  let limit_avss_ma = limit_avss_a * 1000
-  echo "limit_avdd_ma = $&limit_avdd_ma"
-  echo "limit_avss_ma = $&limit_avss_ma"
-end
 
 * ringing of the limiter: current swing from 0.5 us into each short to its end
 meas tran low_max max i(vsense_low) from=2.5u to=7u

@@ -165,5 +165,5 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - R6-1
      - slow_cold, out shorted to avss through 1 Ohm: the limiter's PMOS devices draw 0.23 mA from avdd, while the current-rating table gave the limiter's avdd join and track and the class-AB avdd track the block supply run's figures, which hold no short.
      - minor
-     - The short bench reads the limiter's own supply currents from a copy of the limiter on its lines during each short (limit_avdd_ma and limit_avss_ma). On the extracted core they reach 0.234 mA from avdd and 0.222 mA into avss (fast_cold). The current-rating table takes them, with the short bench named as the source, for the limiter's joins and tracks, the class-AB control's tracks and drops, the supply mesh and the output stage's supply tracks. All 85 paths stay within their ratings, and the mesh's 0.4 um m2 tracks now come closest, at 83 %.
-     - `make em` in CI, with the short bench's figures in the layout document's table.
+     - The short_limiter bench shorts out to each rail as the short bench does and reads the limiter's own supply currents from a copy of the limiter on its lines (limit_avdd_ma and limit_avss_ma). On the extracted core they reach 0.234 mA from avdd and 0.222 mA into avss (fast_cold). The current-rating table takes them, with that bench named as the source, for the limiter's joins and tracks, the class-AB control's tracks and drops, the supply mesh and the output stage's supply tracks. All 85 paths stay within their ratings, and the mesh's 0.4 um m2 tracks now come closest, at 83 %.
+     - `make em` in CI, with the short_limiter bench's figures in the layout document's table; short_limiter bench at every corner.

@@ -126,7 +126,7 @@ Because both avdd lines drop onto the output stage's avdd track, the mesh also l
 
 The block currents come from `make supply-currents` (ocarail/supply.py), which runs the schematic with a zero-volt source in each block's avdd and avss, in unity gain with the bench load and trim code 32, while inp ramps from 0 V to VDD in 60 us. Each figure is the highest over the ramp and over the five corners, rounded up to 1 uA. The run was made on the circuits of commit f8db258. It holds no short, so the limiter's current while it acts is not in its figures, and the table does not use its limiter row. The output stage's own figures lie below the short-circuit current and are not used.
 
-The limiter's current in a short comes from the short bench, which reads the limiter's own supply currents from a copy of the limiter on the real limiter's lines, supplied apart, over the last microsecond of each of its three shorts (limit_avdd_ma and limit_avss_ma). Its highest figures over the five corners, in a run of `signoff sim signoff/ocarail.toml short --corner CORNER` on the extracted core of the drawn power-down holds, are 0.234 mA from avdd and 0.222 mA into avss, both at fast_cold, rounded up to 0.235 mA and 0.223 mA in the table. The supply run's limiter figures, 0.085 mA and 0.070 mA, are from normal operation.
+The limiter's current in a short comes from the short_limiter bench, which shorts out to each rail as the short bench does and reads the limiter's own supply currents from a copy of the limiter on the real limiter's lines, supplied apart, over the last microsecond of each short (limit_avdd_ma and limit_avss_ma). Its highest figures over the five corners, in runs of `signoff sim signoff/ocarail.toml short_limiter --corner CORNER` on the extracted core of the drawn power-down holds, are 0.234 mA from avdd and 0.222 mA into avss, both at fast_cold, rounded up to 0.235 mA and 0.223 mA in the table. The supply run's limiter figures, 0.085 mA and 0.070 mA, are from normal operation.
 
 ===============  =========  =========  =======  =========  =========  =======
 Block            avdd (mA)  Corner     inp (V)  avss (mA)  Corner     inp (V)

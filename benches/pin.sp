@@ -15,8 +15,9 @@ ven enable 0 0
 vin in 0 {vdd/2}
 rin in inp 50
 
-* 0 V to avdd and back, once with 1 ns edges and once with 10 ns edges
-vdrive drive 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.01u {vdd} 4u {vdd} 4.01u 0 5u 0)
+* 0 V to avdd and back, once with 1 ns edges and once with 10 ns edges, each level held for
+* 200 ns, some hundred times the pin's time constant
+vdrive drive 0 pwl(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0 500n 0 510n {vdd} 700n {vdd} 710n 0 900n 0)
 rdrive drive out 50
 
 xdut avdd 0 dvdd inp out out ibias trim5 trim4 trim3 trim2 trim1 trim0 enable ocarail
@@ -31,15 +32,15 @@ xcopy copy_avdd 0 copy_gp copy_gn copy_out copy_avdd 0 ocarail_output
 .control
 set num_threads=1
 save v(out) @m.xcopy.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xcopy.xmno.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 0.05n 5u
+tran 0.1n 900n
 let pmos = abs(@m.xcopy.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])
 let nmos = abs(@m.xcopy.xmno.msky130_fd_pr__nfet_g5v0d10v5[id])
 
 * peak through each device, for the 1 ns edges and for the 10 ns edges
-meas tran pmos_fast max pmos from=0.9u to=3u
-meas tran nmos_fast max nmos from=0.9u to=3u
-meas tran pmos_slow max pmos from=3u to=5u
-meas tran nmos_slow max nmos from=3u to=5u
+meas tran pmos_fast max pmos from=90n to=500n
+meas tran nmos_fast max nmos from=90n to=500n
+meas tran pmos_slow max pmos from=500n to=900n
+meas tran nmos_slow max nmos from=500n to=900n
 let peak_ua = pmos_fast * 1e6
 echo "peak_ua = $&peak_ua"
 let peak_ua = nmos_fast * 1e6

@@ -15,8 +15,8 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* enable rises at 1 us
-ven enable_source 0 pwl(0 0 1u 0 1.001u {dvdd})
+* enable rises at 0.5 us
+ven enable_source 0 pwl(0 0 0.5u 0 0.501u {dvdd})
 ren enable_source enable 50
 
 vin in 0 0.3
@@ -48,12 +48,12 @@ foreach code 0 63
   foreach side 0 1
     let input = low + $side * (high - low)
     alter vin dc = $&input
-    tran 1n 4u
+    tran 1n 2.5u
     wrdata curve_wake_{$code}_{$side}.txt v(enable) v(out)
     meas tran edge when v(enable)=$&vlogic*0.5 rise=1
-    meas tran final avg v(out) from=3.5u to=4u
+    meas tran final avg v(out) from=2u to=2.5u
     let error = abs(v(out) - final)
-    meas tran settled when error=1m fall=last from=1u to=4u
+    meas tran settled when error=1m fall=last from=0.5u to=2.5u
     let wake_us = (settled - edge) * 1e6
     echo "wake_us = $&wake_us"
     destroy

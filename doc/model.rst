@@ -41,7 +41,7 @@ Every parameter comes from a block run at the same corner, on the netlist that t
      - .noise at mid-supply, 1 kHz to 100 MHz
      - input noise density, interpolated in log-log
    * - Wake-up delay
-     - enable raised at 1 us with inp at mid-supply and code 32: time from enable at half of dvdd to en_out at half of avdd
+     - enable raised at 0.5 us with inp at mid-supply and code 32: time from enable at half of dvdd to en_out at half of avdd
      - out is held at mid-supply for this time, then the loop takes over
 
 The dynamic excess carries what a static operating point cannot. When the input steps up, the NMOS tail's drain jumps by about 1.1 V and the tail carries about 30 uA more for some tens of nanoseconds (157 uA against 126 uA at tt in a schematic run with the tail current saved). The idle PMOS pair's tail node follows the falling output while its pair is off (0.42 V at tt in a schematic run with the node saved), and it must be charged again at the handover before the PMOS pair conducts, so the falling edge pauses near 1 V. A first cut without the excess missed the rising edge by 22 % at tt (doc/failures/model_static_slew.rst).
@@ -94,7 +94,7 @@ When enable rises, the enable shifter releases the bias lines first and the outp
 
 The delay is taken from en_out rather than from out. With inp at mid-supply out has nowhere to go, and en_out is the last line that the shifter releases (en_ab crosses 3.5 ns before it at tt) and switches within a few nanoseconds, so the delay needs no band on a waveform. It hardly depends on the input. In schematic runs at tt with code 0 it was 417.5 ns with inp at mid-supply, 425.0 ns at 0.3 V and 417.9 ns at 3.0 V.
 
-The model bench runs the wake bench's four cases again on the transistors in a deck of its own. Enable rises at 1 us through 50 Ohm with a 1 ns edge, inp is held at 0.3 V or at VDD - 0.3 V, the code is 0 or 63, and the wake time runs from enable at half of dvdd to out within 1 mV of its mean over 3.5 us to 4 us. No row reads the figures that it prints.
+The model bench runs the wake bench's four cases again on the transistors in a deck of its own. Enable rises at 0.5 us through 50 Ohm with a 1 ns edge, inp is held at 0.3 V or at VDD - 0.3 V, the code is 0 or 63, and the wake time runs from enable at half of dvdd to out within 1 mV of its mean over 2 us to 2.5 us. No row reads the figures that it prints.
 
 .. list-table::
    :header-rows: 1

@@ -432,7 +432,7 @@ def test_bench_decks_raise_enable_only_where_asked(bench):
     woken = bench.deck("t", "h", "n", ["r1 a 0 1"], ["op"], enable=bench.enable_step(1.8))
     assert "ven enable dvdd 0" in tied.splitlines()
     assert "ven enable dvdd 0" not in woken.splitlines()
-    assert "ven enable_source 0 pwl(0 0 1e-06 0 1.001e-06 1.8)" in woken.splitlines()
+    assert "ven enable_source 0 pwl(0 0 5e-07 0 5.01e-07 1.8)" in woken.splitlines()
 
 
 def test_bench_fails_when_a_simulation_fails(tmp_path):

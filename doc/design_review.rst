@@ -150,17 +150,17 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
    * - P1
      - slow_cold, code 32, out at 0.3 V, enable falls: with vabp and vabn left at their running values, the floating pair conducts between the held gp and gn and pulls gp down, out swings to the rail, and the supply current stays near 0.5 mA for microseconds and several microamperes at DC.
      - serious
-     - vabn and vabp are held at avss and avdd in power-down. Their holds are long devices whose gates ramp over about 50 ns on entry, so the output devices' quiescent current falls while the loop still holds out, and the bias holds and the holds of gp, gn and the Miller nodes follow about 100 ns later (failure note: Output pulled past its span on entry into power-down). On the schematic the entry moves out by at most 2.4 mV beyond its span (fast_cold), both output devices carry less than 1 uA 200 ns after the edge, and the supply current in power-down is at most 9 nA (fast_hot).
+     - vabn and vabp are held at avss and avdd in power-down. Their holds are long devices whose gates ramp over about 50 ns on entry, so the output devices' quiescent current falls while the loop still holds out, and the bias holds and the holds of gp, gn and the Miller nodes follow about 100 ns later (failure note: Output pulled past its span on entry into power-down). In the CI run of commit 2b32c4c (extracted core) the entry moves out by at most 2.72 mV beyond its span (fast_cold), both output devices carry at most 10.7 nA 200 ns after the edge, and the supply current in power-down is at most 9.5 nA (fast_hot).
      - entry bench at every corner from out at 0.3 V and VDD - 0.3 V (pd_entry and pd_entry_devices rows); power_down bench (pd_current row); planted fault enable_rest_reversed (pd_current row).
    * - P2
      - dvdd at 0 V, enable at 0 V, avdd ramped: the trim code's level shifter rests with its output at avdd and its other output partly up, so a shared cell would leave the buffer partly biased with dvdd absent.
      - serious
-     - The enable shifter has no latch. Its input stage is an NMOS on enable against a pull-up to avdd, which draws about 3 uA only while enable is high, so x rests at avdd, and the buffer is powered down, whenever enable is low or dvdd is absent, in either supply order. On the schematic the supply current with dvdd absent is at most 37 nA (fast_hot) from either forced state of the enable stage and the code latches.
+     - The enable shifter has no latch. Its input stage is an NMOS on enable against a pull-up to avdd, which draws about 3 uA only while enable is high, so x rests at avdd, and the buffer is powered down, whenever enable is low or dvdd is absent, in either supply order. In the CI run of commit 2b32c4c (extracted core) the supply current with dvdd absent is at most 42.9 nA (fast_hot) from either forced state of the enable stage and the code latches. `make trim-shifter` checks the rest state at sf with avdd at 3.6 V and dvdd at 1.62 V in both supply orders (trim DAC document).
      - power_down bench at every corner, with dvdd and enable at 0 V and every state node forced both ways for the first 20 ns (pd_dvdd_absent row).
    * - P3
      - Power-down, another source drives out from 0 V to avdd with 1 ns edges: the Miller capacitors couple most of the step into gp and gn, and the output devices conduct 15 mA to 20 mA for a few nanoseconds.
      - medium
-     - The Miller capacitors' inner nodes ccp and ccn are held through switches of about 200 Ohm, beside holds of gp and gn of the same size. On the schematic the peak current through either output device is 1.9 uA at fast_hot and 0.03 uA at tt with 1 ns edges.
+     - The Miller capacitors' inner nodes ccp and ccn are held through switches of about 200 Ohm, beside holds of gp and gn of the same size. In the CI run of commit 2b32c4c (extracted core) the peak current through either output device is 2.36 uA at fast_hot and 0.031 uA at tt, with 1 ns edges.
      - pin bench at tt and fast_hot (pd_pin_driven row).
    * - R6-1
      - slow_cold, out shorted to avss through 1 Ohm: the limiter's PMOS devices draw 0.23 mA from avdd, while the current-rating table gave the limiter's avdd join and track and the class-AB avdd track the block supply run's figures, which hold no short.

@@ -42,27 +42,34 @@ The enable pin powers the buffer down. Its level shifter has no latch: a pull-up
 
 ## Results
 
-The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the run of .ci/run in a fresh clone of commit 14f6783 (verdicts SIGNOFF PASS for both), whose circuits, layout, benches and model this revision keeps. ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC ocarail_trim from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and maximum and the main curves, generated from the same run.
+The figures come from `signoff run signoff/ocarail.toml` and `signoff run signoff/ocarail_core.toml` in the run of .ci/run in a fresh clone of commit 2b32c4c (verdicts SIGNOFF PASS for both), whose circuits, layout, benches and model this revision keeps. ocarail_core is simulated from its drawn layout, extracted by Magic with capacitance only, and the trim DAC with the enable stage, ocarail_trim, from its schematic with junction areas and estimated wire loads. signoff's own table calls these rows "met on the schematic" because the trim DAC is still a schematic, while the core netlist that it simulates is the extraction (build/signoff/ocarail/netlists/ocarail_core.spice). The worst figure over the corners is given, with the corner where it falls. The corners are tt (3.3 V, 25 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and 85 C, res and cap high) and fast_cold and fast_hot (ff, 3.6 V, res and cap low). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its minimum, typical and maximum and the main curves, generated from the same run.
 
 | Row | Limit | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
-| Unity-gain bandwidth, lowest over the common mode | at least 20 MHz | 24.89 MHz | loop | slow_hot | extracted core |
-| Phase margin, lowest over the common mode | at least 55 deg | 68.4 deg | loop | fast_cold | extracted core |
-| Phase margin in the core's own configuration | at least 55 deg | 68.4 deg | loop | fast_cold | extracted core |
+| Unity-gain bandwidth, lowest over the common mode | at least 20 MHz | 24.83 MHz | loop | slow_hot | extracted core |
+| Phase margin, lowest over the common mode | at least 55 deg | 68.3 deg | loop | fast_cold | extracted core |
+| Phase margin in the core's own configuration | at least 55 deg | 68.3 deg | loop | fast_cold | extracted core |
 | Open-loop DC gain at mid-supply | at least 72 dB | 95.1 dB | loop | fast_hot | extracted core |
 | Open-loop gain from 0.3 V to VDD - 0.3 V (own row) | at least 72 dB | 86.5 dB | loop | fast_hot | extracted core |
-| Settling of 0.3 V to 2.7 V and back to 1 mV at 3.0 V | at most 200 ns | 132.7 ns | settle | slow_hot | extracted core |
-| Offset after trim, -40 C to 85 C, 3.0 V to 3.6 V, 40 samples | at most 2.5 mV | 0.96 mV | trim | tt, 85 C | extracted core |
+| Settling of 0.3 V to 2.7 V and back to 1 mV at 3.0 V | at most 200 ns | 132.9 ns | settle | slow_hot | extracted core |
+| Offset after trim, -40 C to 85 C, 3.0 V to 3.6 V, 40 samples | at most 2.5 mV | 1.14 mV | trim | tt, 85 C | extracted core |
 | Trim reach from code 32, each direction | at least 15 mV | 17.70 mV | trim_range | fast_cold | extracted core |
 | Systematic offset change over 0.15 V to VDD - 0.15 V | at most 2 mV | 0.068 mV | offset_cm | fast_hot | extracted core |
-| Quiescent current with bias and trim DAC, 3.3 V, mid-supply | at most 1.6 mA | 1.277 mA | iq | tt | extracted core |
+| Quiescent current with bias and trim DAC, 3.3 V, mid-supply | at most 1.6 mA | 1.286 mA | iq | tt | extracted core |
 | Whole buffer after power-up, settled error | at most 2.5 mV | 0.38 mV | buffer | slow_hot | extracted core |
 | Whole buffer over the full staircase, settled error | at most 2.5 mV | 0.33 mV | buffer_sweep | tt | extracted core |
-| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.20 us | buffer | fast_cold | extracted core |
-| Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.049 mV | trim | tt, 85 C | extracted core |
-| Current into out shorted through 1 Ohm to either rail (own row) | at most 20 mA | 15.6 mA | short | slow_cold | extracted core |
+| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.20 us | buffer | fast_hot | extracted core |
+| Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.070 mV | trim | tt, 85 C | extracted core |
+| Current into out shorted through 1 Ohm to either rail, and after a wake-up into a short (own row) | at most 20 mA | 15.6 mA | short | slow_cold | extracted core |
 | Recovery from a released short to within 1 mV (own row) | at most 1 us | 0.14 us | short | fast_cold | extracted core |
-| 0.1 % settling time, model against transistors, each edge | within 15 % | 10.0 % | model | fast_hot | extracted core and model |
+| Supply current in power-down, avdd and dvdd, reference excluded (own row) | at most 1 uA | 9.5 nA | power_down | fast_hot | extracted core |
+| Supply current with dvdd and enable at 0 V, either forced state (own row) | at most 1 uA | 42.9 nA | power_down | fast_hot | extracted core |
+| Wake-up, enable at 50 % of dvdd to out within 1 mV (own row) | at most 1 us | 0.696 us | wake | slow_hot | extracted core |
+| Entry into power-down, out beyond the span from its value to mid-supply (own row) | at most 5 mV | 2.72 mV | entry | fast_cold | extracted core |
+| Entry into power-down, each output device 200 ns after the edge (own row) | at most 1 uA | 10.7 nA | entry | fast_hot | extracted core |
+| Output leakage in power-down, out at 0.15 V and VDD - 0.15 V (own row) | at most 10 nA at tt | 0.32 nA | power_down | tt | extracted core |
+| Pin driven from 0 V to avdd in power-down, peak through either output device (own row) | at most 100 uA at tt and fast_hot | 2.36 uA | pin | fast_hot | extracted core |
+| 0.1 % settling time, model against transistors, each edge | within 15 % | 10.4 % | model | fast_hot | extracted core and model |
 | Input noise at 1 MHz (stretch) | at most 15 nV/rtHz | 19.0 nV/rtHz, missed | noise | slow_hot | extracted core |
 | THD at 100 kHz, 2 Vpp (stretch) | below -70 dBc | -76.5 dBc | model | slow_cold | model |
 
@@ -70,27 +77,30 @@ Reported figures of the same run:
 
 | Figure | Result | Bench | Corner | Netlist |
 |---|---|---|---|---|
-| Untrimmed offset at 25 C, 40 samples | 0.07 mV to 4.18 mV | trim | tt | extracted core |
-| Residual right after the trim at 25 C, 40 samples | 0.010 mV to 0.35 mV | trim | tt | extracted core |
-| Spread of the offset change over common mode, one sigma of 40 samples | 1.11 mV | offset_cm | tt | extracted core |
+| Untrimmed offset at 25 C, 40 samples | 0.0036 mV to 4.44 mV | trim | tt | extracted core |
+| Residual right after the trim at 25 C, 40 samples | 0.0036 mV to 0.34 mV | trim | tt | extracted core |
+| Spread of the offset change over common mode, one sigma of 40 samples | 1.27 mV | offset_cm | tt | extracted core |
 | Unity-gain bandwidth, highest over the common mode | 62.3 MHz | loop | fast_cold | extracted core |
 | Gain margin, lowest over the common mode | 10.8 dB | loop | fast_cold | extracted core |
 | Smaller output-device current with the load, lowest over the common mode | 443 uA | loop | slow_cold | extracted core |
-| Supply current over the common mode, load resistor lifted, highest | 1.498 mA | iq | tt | extracted core |
+| Supply current over the common mode, load resistor lifted, highest | 1.506 mA | iq | tt | extracted core |
 | Slew rate of the step, rising and falling | 35.5 V/us and 19.0 V/us | settle | slow_hot, slow_cold | extracted core |
 | Input noise at 1 MHz | 16.6 nV/rtHz | noise | tt | extracted core |
 | Current into a short at tt, out to avss and out to avdd | 14.9 mA and 12.5 mA | short | tt | extracted core |
+| Peak current of a wake-up into a short to avss | 19.2 mA | short | slow_cold | extracted core |
+| Output leakage in power-down at the hot fast corner | 18.3 nA | power_down | fast_hot | extracted core |
 | Current limiter's clamp current at mid-supply, highest | 1.7 nA | loop | fast_hot | extracted core |
+| Current limiter's own supply current while it limits a short, avdd and avss | 0.234 mA and 0.222 mA | short_limiter | fast_cold | extracted core, `signoff sim` runs outside CI |
 | Core area | 34,861 um2 (148.5 um by 234.8 um) | | | layout |
-| Core wiring capacitance | 3,106 fF | | | extracted core |
+| Core wiring capacitance | 3,205 fF | | | extracted core |
 
-The model rows compare the Python model with the transistors of the extracted core. The model (ocarail/model.py, described in doc/model.rst) takes every parameter from block runs that its bench makes at the same corner, and settles within 10.0 % of the transistors' time on both edges at every corner. THD is the model's alone.
+The model rows compare the Python model with the transistors of the extracted core. The model (ocarail/model.py, described in doc/model.rst) takes every parameter from block runs that its bench makes at the same corner, and settles within 10.4 % of the transistors' time on both edges at every corner. THD is the model's alone. The model bench also prints the model's wake-up (a delay from a block run plus its own large-signal response) beside the transistors', with no limit.
 
-The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of gain margin at every corner and at eleven crossings of process, supply, temperature and passives (the Crossings document, which also gives the same runs on the extracted core). The noise stretch row is missed and listed in signoff/pending with its reason.
+The schematic, before drawing, kept at least 60 deg of phase margin and 10 dB of gain margin at every corner and at eleven crossings of process, supply, temperature and passives (the Crossings document, which also gives the same runs on the extracted core, with the power-down holds drawn: at least 65.0 deg and 10.1 dB). The noise stretch row is missed and listed in signoff/pending with its reason.
 
 ## Layout
 
-The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`). The output stage's metal is sized for a 20 mA short, every supply drop is a via array, and `make em` finds every one of the 85 supply and output paths in its table within the kit's current ratings in the CI run of commit 14f6783.
+The drawn core is built from layout/ocarail_core.tcl, which places the kit's device generators and draws every wire. Both input pairs, the top sources, the bottom mirror and the current-switch mirror share common-centroid diffusions with dummies, and the two Miller capacitors and nulling resistors sit symmetric about the output pair. The floorplan and matching are described in doc/layout.rst. Magic's and KLayout's DRC find no error and LVS matches (`signoff run signoff/ocarail_core.toml`). The output stage's metal is sized for a 20 mA short, every supply drop is a via array, and `make em` finds every one of the 85 supply and output paths in its table within the kit's current ratings in the CI run of commit 2b32c4c, with the current limiter's own current in a short counted. The power-down holds stand beside the lines that they hold, in the bias, class-AB and output cells.
 
 ![ocarail_core layout](doc/ocarail_core_layout.png)
 
@@ -119,9 +129,10 @@ Other targets:
 | `make model CORNER=slow_hot` | The model bench at one corner: block runs of the extracted core, the model's parameters, and the model's settling, slew and final levels beside the transistors' on the same step, with its THD (doc/model.rst). |
 | `make sim BENCH=loop CORNER=slow_hot` | One bench at one corner. |
 | `make supply-currents` | The worst avdd and avss current of each block of the core, from the schematic at the five corners over the input common mode, for the current-rating table. It runs outside CI. |
-| `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters, outside CI (doc/trim_dac.rst). |
+| `make trim-dac`, `make trim-shifter` | Recorded runs of the trim DAC and its level shifters with the enable stage, outside CI (doc/trim_dac.rst). |
+| `make sim BENCH=short_limiter CORNER=fast_cold` | The current limiter's own supply currents while it limits a short to each rail, for the current-rating table (doc/layout.rst). No row reads them, so the sign-off does not run this bench. |
 
-.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, checks the layout's current ratings (`make em`, whose failure sets the exit status and lets the run go on), runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. In a fresh clone of 14f6783 with an empty HOME it took 14 min 19 s on 8 cores, 7 min 22 s of it in the spec check of the models configuration. Every operating point of the extracted core needs ngspice's gmin stepping, so the offset and model benches ramp their input slowly instead of sweeping it, which continues from the previous point (failure note: DC sweeps that paid gmin stepping at every point). A machine with 2 cores can be expected to take roughly four times as long as one with 8.
+.ci/run installs the Python packages from requirements.txt, builds the look-up tables and the layout, checks the layout's current ratings (`make em`, whose failure sets the exit status and lets the run go on), runs `make test`, signs off both configurations (signoff/ocarail.toml, kind models, and signoff/ocarail_core.toml, kind analog, which checks DRC and LVS of the drawn core and holds its phase margin), runs `make size CORNER=ss TEMP=-40` and `make datasheet`, and prints signoff/pending. In a fresh clone of 2b32c4c with an empty HOME it took 17 min 33 s on 8 cores, 9 min 16 s of it in the spec check of the models configuration and 2 min 32 s in its planted faults. Every operating point of the extracted core needs ngspice's gmin stepping, so the offset and model benches ramp their input slowly instead of sweeping it, which continues from the previous point (failure note: DC sweeps that paid gmin stepping at every point). A machine with 2 cores can be expected to take roughly four times as long as one with 8.
 
 The Python packages that the scripts, benches and tests import (numpy, scipy, matplotlib, pytest and klayout) are listed once, in requirements.txt. `make test` and `make signoff` install them first when they are missing, and .ci/run installs from the same file.
 

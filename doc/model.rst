@@ -109,7 +109,7 @@ The model bench runs the wake bench's four cases again on the transistors in a d
    * - wake_error_pct
      - difference between the two wake times in percent of the transistors' time, for each case in the order low and high at code 0, then at code 63
 
-.. list-table:: Wake time in ns, transistors / model and the error, model bench on the schematic (``signoff sim signoff/ocarail.toml model --schematic``, circuits of f8d6bcb)
+.. list-table:: Wake time in ns, transistors / model and the error, model bench in the CI run of commit 2b32c4c (extracted core)
    :header-rows: 1
 
    * - Corner
@@ -119,30 +119,36 @@ The model bench runs the wake bench's four cases again on the transistors in a d
      - 0.3 V, code 63
      - VDD - 0.3 V, code 63
    * - tt
-     - 417.6
-     - 556.6 / 489.4, 12.1 %
-     - 558.1 / 465.8, 16.5 %
-     - 550.8 / 487.6, 11.5 %
-     - 591.7 / 467.1, 21.1 %
+     - 454.1
+     - 576.7 / 531.3, 7.9 %
+     - 578.5 / 504.7, 12.8 %
+     - 573.1 / 529.4, 7.6 %
+     - 621.0 / 506.1, 18.5 %
    * - slow_cold
-     - 407.8
-     - 517.5 / 471.4, 8.9 %
-     - 518.0 / 454.2, 12.3 %
-     - 506.3 / 469.6, 7.2 %
-     - 543.0 / 455.5, 16.1 %
+     - 438.8
+     - 541.2 / 509.9, 5.8 %
+     - 547.2 / 488.8, 10.7 %
+     - 530.2 / 508.3, 4.1 %
+     - 571.1 / 490.0, 14.2 %
+   * - slow_hot
+     - 462.7
+     - 640.5 / 535.9, 16.3 %
+     - 634.9 / 518.6, 18.3 %
+     - 645.4 / 533.4, 17.4 %
+     - 695.7 / 520.4, 25.2 %
    * - fast_cold
-     - 403.7
-     - 486.1 / 470.3, 3.3 %
-     - 497.9 / 447.4, 10.2 %
-     - 474.4 / 469.0, 1.1 %
-     - 513.4 / 448.3, 12.7 %
+     - 437.2
+     - 509.6 / 509.1, 0.1 %
+     - 533.9 / 483.2, 9.5 %
+     - 502.2 / 507.8, 1.1 %
+     - 539.4 / 484.1, 10.3 %
    * - fast_hot
-     - 429.3
-     - 587.1 / 497.3, 15.3 %
-     - 589.5 / 475.3, 19.4 %
-     - 586.3 / 495.3, 15.5 %
-     - 632.7 / 476.7, 24.7 %
+     - 455.3
+     - 607.7 / 528.2, 13.1 %
+     - 606.9 / 503.0, 17.1 %
+     - 610.9 / 526.1, 13.9 %
+     - 661.9 / 504.5, 23.8 %
 
-The transistor times agree within 0.1 ns with the wake bench's at every corner listed (``signoff sim signoff/ocarail.toml wake --schematic``). The model bench stops at slow_hot on the schematic before it reaches the wake-up, because its open-loop deck finds the operating point at the 1.7 V common mode only through ngspice's transient fallback, which the bench refuses. The wake-up leaves that deck as it was, and slow_hot has no row.
+The transistor times are the wake bench's figures of the same run at every corner.
 
-The model wakes 5 ns to 156 ns early at these corners, for two reasons that lie outside it. The trim DAC's unit gate line (ngate in ocarail_trim) is still settling when the output stage is released, 37 mV above its final level 60 ns after the release and falling with a time constant of about 56 ns at code 0 (schematic runs at tt with inp at mid-supply and the nodes saved). The DAC's current overshoots with it and so does the trim offset, which codes 0 and 63 move by about 23 mV. With inp at mid-supply out therefore comes within 1 mV 144 ns and 168 ns after the release at codes 0 and 63, against 68 ns at code 32. The output devices' gates and the Miller capacitors' inner nodes also start from the rails, and in the same runs out first dips by 380 mV to 480 mV, reaching its lowest about 20 ns after the release. With inp at VDD - 0.3 V out has to make up this dip before it rises, and those cases show the larger errors. The wake-up adds about 20 s a corner to the bench on the schematic, of which the four-case deck takes 16 s.
+The model wakes up to 175 ns early (slow_hot), for two reasons that lie outside it. The trim DAC's unit gate line (ngate in ocarail_trim) is still settling when the output stage is released, 37 mV above its final level 60 ns after the release and falling with a time constant of about 56 ns at code 0 (schematic runs at tt with inp at mid-supply and the nodes saved). The DAC's current overshoots with it and so does the trim offset, which codes 0 and 63 move by about 23 mV. With inp at mid-supply out therefore comes within 1 mV 144 ns and 168 ns after the release at codes 0 and 63, against 68 ns at code 32. The output devices' gates and the Miller capacitors' inner nodes also start from the rails, and in the same runs out first dips by 380 mV to 480 mV, reaching its lowest about 20 ns after the release. With inp at VDD - 0.3 V out has to make up this dip before it rises, and those cases show the larger errors. The wake-up added about 20 s a corner to the bench on the schematic, of which the four-case deck took 16 s, before its runs were shortened to 2.5 us.

@@ -62,9 +62,9 @@ xpk x ab_on avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0
 xpd bias_delay x avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise at wake-up
 xnd bias_delay x avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall on entry, about 100 ns
 xcd avss bias_delay avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 of gate, about 0.25 pF
-xpb enb bias_delay avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five small holds
+xpb enb bias_delay avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three small nmos holds and two logic gates
 xnb enb bias_delay avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpb
-xpe en enb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpb
+xpe en enb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two small pmos holds, as xpb
 xne en enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpb
 
 * bias ready

@@ -68,10 +68,12 @@ xpe en enb avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58
 xne en enb avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xpb
 
 * bias ready
-* ncasc is the last bias line to settle at wake-up, and the reference current overshoots until
-* it does, so the output stage waits for it. waiting is a ratioed inverter of ncasc, whose
-* pull-up conducts a fraction of a microampere while the buffer runs and nothing while ncasc
-* is held.
+* ncasc is the last bias line to come up at wake-up, and the reference current overshoots until
+* it does, so the output stage waits for ncasc to pass the threshold of waiting. waiting is a
+* ratioed inverter of ncasc, whose pull-up conducts a fraction of a microampere while the buffer
+* runs and nothing while ncasc is held. waiting starts at avss at power-up and xpw cannot charge
+* xcw during a fast avdd ramp, so with enable already high the output stage is released before
+* the bias is up.
 xpw waiting ncasc avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, outpulled by xnw once ncasc is up
 xnw waiting ncasc avss avss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few uA once ncasc is up, several times xpw
 xcw avss waiting avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 of gate, tens of ns after ncasc

@@ -167,3 +167,8 @@ The plan was reviewed before any design work by reading and hand calculation. Ea
      - minor
      - The short_limiter bench shorts out to each rail as the short bench does and reads the limiter's own supply currents from a copy of the limiter on its lines (limit_avdd_ma and limit_avss_ma). On the extracted core they reach 0.234 mA from avdd and 0.222 mA into avss (fast_cold). The current-rating table takes them, with that bench named as the source, for the limiter's joins and tracks, the class-AB control's tracks and drops, the supply mesh and the output stage's supply tracks. All 85 paths stay within their ratings, and the mesh's 0.4 um m2 tracks now come closest, at 83 %.
      - `make em` in CI, with the short_limiter bench's figures in the layout document's table; short_limiter bench at every corner.
+   * - P4
+     - avdd switched on quickly with enable high: the output stage is released before the bias lines are up, so a shorted output's current is not limited until then.
+     - minor
+     - Stated in the README and the datasheet.
+     - No bench.

@@ -49,6 +49,10 @@ TOP_CELL = ROOT / "circuits/ocarail.spice"
 NEEDED_ROWS = ["ugb", "pm", "settle", "noise", "trim_range", "offset_trimmed", "startup", "short_circuit",
                *POWER_DOWN_ROWS]
 
+ROW_CONDITIONS = {
+    "startup": "on a 2 us ramp of the supplies and the input (the ramp's tail, not the buffer's own start-up time, "
+               "which is longer on a fast supply ramp)",
+}
 STATUS_WORDS = {"met": "met", "missed": "missed", "measured": "reported", "not measured": "not measured"}
 
 
@@ -649,6 +653,8 @@ def conditions(row):
         parts.append("every corner")
     if "vdd" in row.at:
         parts.append(f"{row.at['vdd']:.1f} V")
+    if row.name in ROW_CONDITIONS:
+        parts.append(ROW_CONDITIONS[row.name])
     return ", ".join(parts)
 
 
@@ -818,7 +824,10 @@ powered down while dvdd is absent, in either supply order.
 On entry the class-AB stack lines are ramped off over about 50 ns, so the quiescent current of both output \
 devices falls together while the loop keeps out in place, and the output gates and the bias are held after that. \
 At wake-up the bias is released first, and the output stage follows once ncasc is up, so that the current \
-limiter's thresholds are in place before the output devices conduct.
+limiter's thresholds are in place before the output devices conduct. This holds when enable rises with avdd \
+already up. When avdd is switched on quickly with enable already high, the output stage is released before the \
+bias lines are up, so out swings toward avdd before it settles, and the current into a shorted output is not \
+limited until the bias is up.
 
 The trim code pins are static and their level shifters follow them whenever avdd is up, so the code set at \
 production test still applies after a wake-up and no trim is repeated."""
@@ -960,11 +969,6 @@ def write_datasheet(out, summaries, core_summaries, sources, config, readme, no_
 
     power_down = [by_name[name] for name in POWER_DOWN_ROWS]
     normal = [summary for summary in summaries if summary.row.name not in POWER_DOWN_ROWS]
-    startup = by_name["startup"]
-    startup_figure = "figure"
-    if startup.typical is not None:
-        startup_value = startup.greatest or Value(TYPICAL, startup.typical, "")
-        startup_figure = f"{number(startup_value.value)} us ({place(startup_value)})"
 
     if no_trim_curve:
         trim_figure = (f"The curve of offset against trim code is missing from this datasheet. It is drawn from "
@@ -1030,9 +1034,7 @@ read from the short bench's log at each corner.
 
 {notes_text(power_down)}
 
-The start-up row's buffer bench ramps the input together with the supplies, so its {startup_figure} is the tail \
-of that ramp rather than the buffer's own start-up time. The wake bench holds inp \
-at its final value before enable rises, so the wake row's figure is the buffer's own.
+The wake bench holds inp at its final value before enable rises, so the wake row's figure is the buffer's own.
 
 ### Wake-up
 

@@ -595,7 +595,11 @@ def test_power_down_section(generated):
     assert "| Supply current in power-down |" not in characteristics
     assert "| Steady current through out shorted to either rail |" in characteristics
 
-    assert "so its 0.1991 us (fast_cold) is the tail of that ramp rather than the buffer's own start-up" in section
+    assert table_row(text, "Time from the supply at 90 % to out within 1 mV")[1] == (
+        "every corner, on a 2 us ramp of the supplies and the input (the ramp's tail, not the buffer's own start-up "
+        "time, which is longer on a fast supply ramp)")
+    assert "tail of that ramp" not in section
+    assert "When avdd is switched on quickly with enable already high" in section
     assert "so the wake row's figure is the buffer's own" in section
     assert f"1 mV band (wake bench, {SOURCE}, the last sign-off run)" in section
     assert "(datasheet/wake.png)" in section

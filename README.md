@@ -4,7 +4,7 @@ ocarail is a rail-to-rail class-AB buffer, a hard macro for a SKY130 microcontro
 
 Complementary NMOS and PMOS input pairs share one tail current through a current switch, which hands the tail to the PMOS pair below a handover common mode (vswitch, about 1.22 V at tt) and to the NMOS pair above it. Both pairs fold into a cascoded summing stage, and while the PMOS pair serves, two sinks fed from the switched tail draw from the top nodes what the NMOS pair would, so the summing branches carry the same current at every common mode. A Monticelli floating class-AB pair sets the quiescent current of the common-source output stage, which is compensated by two Miller capacitors with nulling resistors. A replica of each output device at 1/300 sits on its gate, and once the replica's current passes a threshold, a clamp lifts gp or pulls gn, which limits the output current into a short to either rail to about 15 mA. A binary-weighted current DAC, mirrored from the NMOS tail's gate line, trims the offset by sinking current from the summing stage's top nodes.
 
-The enable pin powers the buffer down. Its level shifter has no latch: a pull-up to avdd holds it at "powered down" whenever enable is low or dvdd is absent, in either supply order. In power-down, switches hold every bias line, the class-AB stack lines, both output gates and the Miller capacitors' inner nodes at the rail that turns their devices off, out is high impedance, and the supply current is a few nanoamperes. On entry the class-AB stack lines are ramped off first, so the quiescent current of both output devices falls while the loop still holds out, and the other holds follow about 100 ns later. At a wake-up the bias lines are released at once, and the output stage once ncasc, the last bias line, has settled, so the current limiter is in place before the output devices conduct. The trim code is static, so the trimmed offset after a wake-up is the one before it.
+The enable pin powers the buffer down. Its level shifter has no latch: a pull-up to avdd holds it at "powered down" whenever enable is low or dvdd is absent, in either supply order. In power-down, switches hold every bias line, the class-AB stack lines, both output gates and the Miller capacitors' inner nodes at the rail that turns their devices off, out is high impedance, and the supply current is a few nanoamperes. On entry the class-AB stack lines are ramped off first, so the quiescent current of both output devices falls while the loop still holds out, and the other holds follow about 100 ns later. At a wake-up the bias lines are released at once, and the output stage once ncasc, the last bias line, is up, so the current limiter is in place before the output devices conduct. This holds when enable rises with avdd already up. When avdd is switched on quickly with enable already high, the output stage is released before the bias lines are up, so out swings toward avdd before it settles, and the current into a shorted output is not limited until the bias is up. The trim code is static, so the trimmed offset after a wake-up is the one before it.
 
 ```
             ibias (10 uA)                  dvdd  trim5..0  enable
@@ -58,7 +58,7 @@ The figures come from `signoff run signoff/ocarail.toml` and `signoff run signof
 | Quiescent current with bias and trim DAC, 3.3 V, mid-supply | at most 1.6 mA | 1.286 mA | iq | tt | extracted core |
 | Whole buffer after power-up, settled error | at most 2.5 mV | 0.38 mV | buffer | slow_hot | extracted core |
 | Whole buffer over the full staircase, settled error | at most 2.5 mV | 0.33 mV | buffer_sweep | tt | extracted core |
-| Start-up from 90 % supply to within 1 mV | at most 10 us | 0.20 us | buffer | fast_hot | extracted core |
+| Start-up from 90 % supply to within 1 mV, on a 2 us ramp of the supplies and the input (the ramp's tail, not the buffer's own start-up time, which is longer on a fast supply ramp) | at most 10 us | 0.20 us | buffer | fast_hot | extracted core |
 | Move of the trimmed offset from 3.3 V to 3.0 V or 3.6 V (own row) | at most 0.5 mV | 0.070 mV | trim | tt, 85 C | extracted core |
 | Current into out shorted through 1 Ohm to either rail, and after a wake-up into a short (own row) | at most 20 mA | 15.6 mA | short | slow_cold | extracted core |
 | Recovery from a released short to within 1 mV (own row) | at most 1 us | 0.14 us | short | fast_cold | extracted core |

@@ -66,7 +66,7 @@ Every figure is taken at the corners below, with 10 pF parallel with 5 kOhm from
 | Quiescent current with bias and trim DAC | tt only | at most 1.6 |  | 1.286 |  | mA | extracted core, schematic trim DAC | met |
 | Whole buffer after power-up follows an input staircase, settled error | every corner | at most 2.5 | 0.2845 (fast_cold) | 0.3304 | 0.3847 (slow_hot) | mV | extracted core, schematic trim DAC | met |
 | Whole buffer follows a staircase over 0.15 V to VDD - 0.15 V, settled error | tt only | at most 2.5 |  | 0.3343 |  | mV | extracted core, schematic trim DAC | met |
-| Time from the supply at 90 % to the output within 1 mV of its final value | every corner | at most 10 | 0.1986 (tt) | 0.1986 | 0.199 (fast_hot) | us | extracted core, schematic trim DAC | met |
+| Time from the supply at 90 % to the output within 1 mV of its final value | every corner, on a 2 us ramp of the supplies and the input (the ramp's tail, not the buffer's own start-up time, which is longer on a fast supply ramp) | at most 10 | 0.1986 (tt) | 0.1986 | 0.199 (fast_hot) | us | extracted core, schematic trim DAC | met |
 | 0.1 % settling time of the Python model against the transistors | every corner | at most 15 | 7.21 (slow_hot) | 7.37 | 10.38 (fast_hot) | % | model | met |
 | Offset magnitude at mid-supply before trim, 25 C | tt, 40 samples at 25 C | none | 0.0036 (25 C, sample 2) | 1.688 | 4.441 (25 C, sample 18) | mV | extracted core, schematic trim DAC | reported |
 | Offset magnitude at mid-supply right after the trim, 25 C | tt, 40 samples at 25 C | none | 0.0036 (25 C, sample 2) | 0.1578 | 0.3444 (25 C, sample 4) | mV | extracted core, schematic trim DAC | reported |
@@ -87,7 +87,7 @@ The noise row (stretch) is missed, with 19.02 nV/rtHz at slow_hot against a limi
 
 The enable pin is in the dvdd domain. While enable is high the buffer runs, and while it is low the buffer is powered down. In power-down the bias lines are held at their rails (nbias, ncasc and vswitch at avss, pbias and pcasc at avdd), the class-AB stack lines are pulled off, and gp is held at avdd and gn at avss together with the inner nodes of the Miller capacitors. Both output devices are then off and out is high impedance, so the load returns out to mid-supply. The reference current into ibias still flows, to avss through the hold on nbias, and the supply current rows exclude it. The enable shifter runs from avdd and holds no state, so the buffer stays powered down while dvdd is absent, in either supply order.
 
-On entry the class-AB stack lines are ramped off over about 50 ns, so the quiescent current of both output devices falls together while the loop keeps out in place, and the output gates and the bias are held after that. At wake-up the bias is released first, and the output stage follows once ncasc is up, so that the current limiter's thresholds are in place before the output devices conduct.
+On entry the class-AB stack lines are ramped off over about 50 ns, so the quiescent current of both output devices falls together while the loop keeps out in place, and the output gates and the bias are held after that. At wake-up the bias is released first, and the output stage follows once ncasc is up, so that the current limiter's thresholds are in place before the output devices conduct. This holds when enable rises with avdd already up. When avdd is switched on quickly with enable already high, the output stage is released before the bias lines are up, so out swings toward avdd before it settles, and the current into a shorted output is not limited until the bias is up.
 
 The trim code pins are static and their level shifters follow them whenever avdd is up, so the code set at production test still applies after a wake-up and no trim is repeated.
 
@@ -106,7 +106,7 @@ The trim code pins are static and their level shifters follow them whenever avdd
 
 Min, Typ and Max are taken as in the electrical characteristics, and every figure comes from the sign-off run of commit 2b32c4c. The short bench ends with a wake-up into a short to avss, whose steady current is one of the short_circuit row's figures at each corner, so that row is repeated here. The peak current of that wake-up belongs to no row and is read from the short bench's log at each corner.
 
-The start-up row's buffer bench ramps the input together with the supplies, so its 0.199 us (fast_hot) is the tail of that ramp rather than the buffer's own start-up time. The wake bench holds inp at its final value before enable rises, so the wake row's figure is the buffer's own.
+The wake bench holds inp at its final value before enable rises, so the wake row's figure is the buffer's own.
 
 ### Wake-up
 
